@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# kit.py: paths into the process kit
+# ------------------------------------------------------------------------------
+import os
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(root)
+
+
+def kit_dir(kit=KIT):
+    path = pdk_root() / kit
+    if not path.is_dir():
+        raise KitError(f"process kit '{kit}' not found under {pdk_root()}")
+    return path
+
+
+def kit_file(relative, kit=KIT):
+    path = kit_dir(kit) / relative
+    if not path.is_file():
+        raise KitError(f"kit file missing: {path}")
+    return path
+
+
+def stdcell_lef(kit=KIT):
+    return kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef", kit)
+
+
+def tech_lef(kit=KIT):
+    return kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef", kit)
+
+
+def stdcell_gds(kit=KIT):
+    return kit_file("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds", kit)
+
+
+def magicrc(kit=KIT):
+    return kit_file("libs.tech/magic/ihp-sg13g2.magicrc", kit)

@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------------------
+# layout.py: double-height frame and drawing helpers on klayout.db
+# ------------------------------------------------------------------------------
+from pathlib import Path
+
+import klayout.db as db
+
+from sprat import template
+from sprat.devices import Device
+
+LAYERS = {
+    "activ":     (1, 0),
+    "gatpoly":   (5, 0),
+    "cont":      (6, 0),
+    "metal1":    (8, 0),
+    "metal1pin": (8, 2),
+    "metal1txt": (8, 25),
+    "psd":       (14, 0),
+    "nwell":     (31, 0),
+    "boundary":  (189, 4),
+}
+
+DBU = 0.001
+CONT = 0.16
+CONT_POLY = 0.07
+CONT_METAL1 = 0.05
+POLY_WIDTH = 0.13
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+class CellLayout:
+    """One cell: a top cell in a fresh layout, with device cells read in."""
+
+    def __init__(self, name, sites, device_gds, table=None):
+        self.table = table or template.load()
+        self.name = name
+        self.sites = sites
+        self.width = round(sites * self.table["site_width"], 3)
+        self.height = 2 * self.table["row_height"]
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.layer = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.device_gds = device_gds
+        self.device_cells = {}
+        self.tap_gaps = []
+
+    # --------------------------------------------------------------------------
+    # Primitives
+    # --------------------------------------------------------------------------
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.top.shapes(self.layer[layer]).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
+
+    def text(self, net, x, y):
+        self.top.shapes(self.layer["metal1txt"]).insert(db.Text(net, db.Trans(um(x), um(y))))
+
+    def pin(self, net, x0, y0, x1, y1):
+        """Metal1 pin shape with its label; the wiring under it is drawn separately."""
+        self.box("metal1", x0, y0, x1, y1)
+        self.box("metal1pin", x0, y0, x1, y1)
+        self.text(net, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    def poly_contact(self, x, y, metal=(0.05, 0.05)):
+        """Cont on a GatPoly pad at (x, y), with its Metal1 pad grown by metal (x, y)."""
+        half = CONT / 2
+        pad = half + CONT_POLY
+        self.box("gatpoly", x - pad, y - pad, x + pad, y + pad)
+        self.box("cont", x - half, y - half, x + half, y + half)
+        self.box("metal1", x - half - metal[0], y - half - metal[1], x + half + metal[0], y + half + metal[1])
+
+    def poly(self, x0, y0, x1, y1):
+        self.box("gatpoly", x0, y0, x1, y1)
+
+    def metal(self, x0, y0, x1, y1):
+        self.box("metal1", x0, y0, x1, y1)
+
+    # --------------------------------------------------------------------------
+    # Devices
+    # --------------------------------------------------------------------------
+
+    def _device_cell(self, device):
+        if device not in self.device_cells:
+            source = db.Layout()
+            source.read(str(self.device_gds[device]))
+            cell = self.layout.create_cell(device.name)
+            cell.copy_tree(source.cell(device.name))
+            self.device_cells[device] = cell
+        return self.device_cells[device]
+
+    def place(self, device, x, y):
+        """Device centred at (x, y), gate vertical."""
+        cell = self._device_cell(device)
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+
+    # --------------------------------------------------------------------------
+    # Frame
+    # --------------------------------------------------------------------------
+
+    def tap_gap(self, x, half=0.14):
+        """Opening in the n-tap under the middle rail, for a poly column at x."""
+        self.tap_gaps.append((x - half, x + half))
+
+    def frame(self):
+        t = self.table
+        w, h, row = self.width, self.height, t["row_height"]
+        half = t["rail_width"] / 2
+
+        # rails
+        for y, net in ((t["vss_rail_y"], "VSS"), (t["vdd_rail_y"], "VDD"), (h - t["vss_rail_y"], "VSS")):
+            self.pin(net, 0, y - half, w, y + half)
+
+        # p-taps under both VSS rails
+        for mirror in (False, True):
+            y0, y1 = t["ptap_activ_bottom"], t["ptap_activ_top"]
+            p0, p1 = t["ptap_psd_bottom"], t["ptap_psd_top"]
+            if mirror:
+                y0, y1, p0, p1 = h - y1, h - y0, h - p1, h - p0
+            self.box("activ", 0, y0, w, y1)
+            self.box("psd", -t["psd_overhang"], p0, w + t["psd_overhang"], p1)
+
+        # n-tap under VDD, opened where poly crosses
+        x = 0.0
+        for gap0, gap1 in sorted(self.tap_gaps) + [(w, w)]:
+            if gap0 > x:
+                self.box("activ", x, t["ntap_activ_bottom"], gap0, t["ntap_activ_top"])
+            x = gap1
+
+        # tap contacts on the site grid, clear of the openings
+        site = t["site_width"]
+        for index in range(self.sites):
+            x = (index + 0.5) * site
+            if any(gap0 - 0.15 < x < gap1 + 0.15 for gap0, gap1 in self.tap_gaps):
+                continue
+            for y in (t["vss_rail_y"], t["vdd_rail_y"], h - t["vss_rail_y"]):
+                self.box("cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+
+        # shared NWell and the PMOS implant of both rows
+        self.box("nwell", -t["nwell_overhang"], t["nwell_bottom"], w + t["nwell_overhang"],
+                 h - t["nwell_bottom"])
+        self.box("psd", -t["psd_overhang"], t["pmos_psd_bottom"], w + t["psd_overhang"], t["pmos_psd_top"])
+        self.box("psd", -t["psd_overhang"], h - t["pmos_psd_top"], w + t["psd_overhang"],
+                 h - t["pmos_psd_bottom"])
+        self.box("boundary", 0, 0, w, h)
+
+    # --------------------------------------------------------------------------
+    # Output
+    # --------------------------------------------------------------------------
+
+    def write(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        self.layout.write(str(path), options)
+        return Path(path)

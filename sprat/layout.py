@@ -25,6 +25,7 @@ CONT = 0.16
 CONT_POLY = 0.07
 CONT_METAL1 = 0.05
 POLY_WIDTH = 0.13
+ACTIV_AREA = 0.122
 
 
 def um(value):
@@ -125,19 +126,22 @@ class CellLayout:
             self.box("psd", -t["psd_overhang"], p0, w + t["psd_overhang"], p1)
 
         # n-tap under VDD, opened where poly crosses
+        # pieces too small for the Activ area rule are left out
+        smallest = ACTIV_AREA / (t["ntap_activ_top"] - t["ntap_activ_bottom"])
         x = 0.0
         for gap0, gap1 in sorted(self.tap_gaps) + [(w, w)]:
-            if gap0 > x:
+            if gap0 - x >= smallest:
                 self.box("activ", x, t["ntap_activ_bottom"], gap0, t["ntap_activ_top"])
-            x = gap1
+            x = max(x, gap1)
 
         # tap contacts on the site grid, clear of the openings
         site = t["site_width"]
         for index in range(self.sites):
             x = (index + 0.5) * site
-            if any(gap0 - 0.15 < x < gap1 + 0.15 for gap0, gap1 in self.tap_gaps):
-                continue
-            for y in (t["vss_rail_y"], t["vdd_rail_y"], h - t["vss_rail_y"]):
+            rails = [t["vss_rail_y"], h - t["vss_rail_y"]]
+            if self._on_tap(x - 0.15, x + 0.15):
+                rails.append(t["vdd_rail_y"])
+            for y in rails:
                 self.box("cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
 
         # shared NWell and the PMOS implant of both rows
@@ -147,6 +151,11 @@ class CellLayout:
         self.box("psd", -t["psd_overhang"], h - t["pmos_psd_top"], w + t["psd_overhang"],
                  h - t["pmos_psd_bottom"])
         self.box("boundary", 0, 0, w, h)
+
+    def _on_tap(self, x0, x1):
+        return any(s.bbox().left <= um(x0) and um(x1) <= s.bbox().right
+                   for s in self.top.shapes(self.layer["activ"]).each()
+                   if s.bbox().bottom == um(self.table["ntap_activ_bottom"]))
 
     # --------------------------------------------------------------------------
     # Output

@@ -12,9 +12,9 @@ MP1 B_N B VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
 
 * GDI cell on B, bodies on the rails
 MN2 Y B A VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP2 Y B A_N VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP2 Y B A_N VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
 
 * complements on B_N, closing each GDI device into a transmission gate
-MP3 Y B_N A VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP3 Y B_N A VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
 MN3 Y B_N A_N VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 .ENDS

@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------------------
+# sprat_xnor2_hyb_1.py: placement recipe of the hybrid XNOR
+# ------------------------------------------------------------------------------
+from sprat.cells import tg
+
+NAME = "sprat_xnor2_hyb_1"
+SITES = 8
+DEVICES = tg.DEVICES
+C1, C2 = tg.C1, 3.23
+A_COLUMN = 2.6
+A_N_RISER, B_N_RISER = 1.40, 1.865
+
+
+def draw(cell):
+    # GDI cell on B closed into transmission gates: Y = B ? A : A_N
+    x_d0, x_d1 = tg.tg_pair(cell, C2, "A_N", "A", "B", "B_N", "Y", pins=())
+    cell.text("A_N", x_d0, 1.0)
+    tg.column(cell, C1, 3.24, 4.32)
+
+    # B inverter on the C1 column, B pin on its gate
+    b_n = tg.inverter(cell, C1)
+    cell.text("B_N", b_n, 5.5)
+    cell.poly(C1, 5.43, C1 + 0.35, 5.73)
+    cell.poly_contact(C1 + 0.2, 5.58)
+    cell.pin("B", C1 + 0.07, 5.45, 1.105, 5.74)
+
+    # B_N down to the bridge
+    tg.column(cell, B_N_RISER, 2.06, 6.0)
+    cell.poly(B_N_RISER - 0.065, 2.06, 2.205, 2.21)
+    cell.poly_contact(B_N_RISER, 6.0)
+    cell.metal(b_n - 0.13, 5.92, B_N_RISER + 0.13, 6.08)
+
+    # A inverter, its gate column down to the A pad beside D1
+    a_n = tg.inverter(cell, A_COLUMN)
+    tg.column(cell, A_COLUMN, 2.79, 4.32)
+    cell.poly_contact(A_COLUMN, 2.79)
+    cell.pin("A", A_COLUMN - 0.13, 2.66, x_d1 + 0.13, 2.92)
+
+    # A_N down to D0
+    tg.column(cell, A_N_RISER, 2.79, 6.39)
+    cell.poly_contact(A_N_RISER, 2.79)
+    cell.metal(x_d0, 2.66, A_N_RISER + 0.13, 2.92)
+    cell.poly_contact(A_N_RISER, 6.39)
+    cell.metal(A_N_RISER - 0.13, 6.31, a_n + 0.13, 6.47)

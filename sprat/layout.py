@@ -35,12 +35,16 @@ def um(value):
 class CellLayout:
     """One cell: a top cell in a fresh layout, with device cells read in."""
 
+    @staticmethod
+    def size(sites, table=None):
+        table = table or template.load()
+        return round(sites * table["site_width"], 3), round(2 * table["row_height"], 3)
+
     def __init__(self, name, sites, device_gds, table=None):
         self.table = table or template.load()
         self.name = name
         self.sites = sites
-        self.width = round(sites * self.table["site_width"], 3)
-        self.height = 2 * self.table["row_height"]
+        self.width, self.height = self.size(sites, self.table)
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)

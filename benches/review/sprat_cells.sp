@@ -11,11 +11,11 @@ XMP0 S_N S   VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 
 * D0 gate, open at S = 0
 XMN1 Y   S_N D0  VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XMP1 Y   S   D0  VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMP1 Y   S   D0  VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 
 * D1 gate, open at S = 1
 XMN2 Y   S   D1  VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XMP2 Y   S_N D1  VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMP2 Y   S_N D1  VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 .ends
 
 .subckt sprat_xnor2_hyb_1 A B Y VDD VSS
@@ -27,10 +27,10 @@ XMP1 B_N B   VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 
 * GDI cell on B
 XMN2 Y   B   A   VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XMP2 Y   B   A_N VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMP2 Y   B   A_N VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 
 * complements on B_N
-XMP3 Y   B_N A   VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMP3 Y   B_N A   VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XMN3 Y   B_N A_N VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 .ends
 

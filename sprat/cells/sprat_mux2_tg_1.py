@@ -26,3 +26,5 @@ def draw(cell):
     cell.poly(C1, 5.69, C1 + 0.35, 5.99)
     cell.poly_contact(C1 + 0.2, 5.84)
     cell.pin("S", C1 + 0.07, 5.71, 1.13, 5.97)
+
+FUNCTIONS = {"Y": "(S & D1) | (!S & D0)"}

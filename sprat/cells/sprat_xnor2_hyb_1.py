@@ -42,3 +42,5 @@ def draw(cell):
     cell.metal(x_d0, 2.66, A_N_RISER + 0.13, 2.92)
     cell.poly_contact(A_N_RISER, 6.39)
     cell.metal(A_N_RISER - 0.13, 6.31, a_n + 0.13, 6.47)
+
+FUNCTIONS = {"Y": "!(A ^ B)"}

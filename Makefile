@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------------------
+# Makefile: sprat cell library
+# ------------------------------------------------------------------------------
+PYTHON ?= python3
+CELLS  := sprat_mux2_tg_1 sprat_xnor2_hyb_1
+SOURCES := $(wildcard sprat/*.py sprat/cells/*.py cells/*/*.cdl) tech/template.csv
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+.PHONY: all layouts views test unit signoff template update-views review clean
+
+all: layouts views
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+layouts: build/gds/.stamp
+build/gds/.stamp: $(SOURCES)
+	$(PYTHON) -m sprat.build $(CELLS)
+	touch $@
+
+views: layouts
+	$(PYTHON) -m sprat.views --out build/lef $(CELLS)
+	$(PYTHON) -m sprat.liberty --out build/lib
+
+# committed copies of the generated views
+update-views: views
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+
+template:
+	$(PYTHON) -m sprat.template
+
+# ------------------------------------------------------------------------------
+# Test
+# ------------------------------------------------------------------------------
+
+test: unit signoff
+
+unit: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/sprat.toml
+
+review:
+	$(PYTHON) -m sprat.review
+
+clean:
+	rm -rf build

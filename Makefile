@@ -40,10 +40,10 @@ template:
 test: unit signoff
 
 unit: all
-	$(PYTHON) -m pytest -q
+	@start=$$(date +%s); $(PYTHON) -m pytest -q; echo "=== unit: $$(( $$(date +%s) - start )) s"
 
 signoff: all
-	signoff run signoff/sprat.toml
+	@start=$$(date +%s); signoff run signoff/sprat.toml; echo "=== signoff: $$(( $$(date +%s) - start )) s"
 
 review:
 	$(PYTHON) -m sprat.review

@@ -6,7 +6,7 @@ import importlib
 import sys
 from pathlib import Path
 
-from sprat import devices, layout
+from sprat import devices, kit, layout
 
 CELLS = ["sprat_mux2_tg_1", "sprat_xnor2_hyb_1"]
 BUILD = Path("build")
@@ -37,7 +37,7 @@ def main(argv=None):
     try:
         for name, path in build_cells(args.cells, args.build).items():
             print(f"{name}: {path}")
-    except devices.DeviceError as error:
+    except (devices.DeviceError, kit.KitError) as error:
         print(f"build: {error}", file=sys.stderr)
         return 1
     return 0

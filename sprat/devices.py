@@ -9,7 +9,6 @@ from pathlib import Path
 
 from sprat import kit
 
-MAGIC = os.environ.get("MAGIC", "magic")
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 # Guard ring, gate contacts and port labels are left to the cell recipes.
@@ -62,18 +61,20 @@ def tcl(devices, folder):
     return "\n".join(lines)
 
 
-def build(devices, folder):
+def build(devices, folder, magic=None, kit_name=kit.KIT):
     """Draws every distinct device into folder/NAME.gds and returns {device: path}."""
+    magic = magic or os.environ.get("MAGIC", "magic")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    if shutil.which(MAGIC) is None:
-        raise DeviceError(f"Magic not found: '{MAGIC}' is not on PATH")
+    if shutil.which(magic) is None:
+        raise DeviceError(f"Magic not found: '{magic}' is not on PATH")
+    rcfile = kit.magicrc(kit_name)
     script = folder / "devices.tcl"
     script.write_text(tcl(devices, folder))
     for old in folder.glob("*.gds"):
         old.unlink()
     run = subprocess.run(
-        [MAGIC, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script)],
+        [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
         cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = run.stdout + run.stderr
     (folder / "magic.log").write_text(log)

@@ -4,27 +4,37 @@
 from sprat.cells import tg
 
 NAME = "sprat_mux2_tg_1"
-SITES = 7
+SITES = 5
 DEVICES = tg.DEVICES
-C1, C2 = tg.C1, 2.75
+C1, C2 = 0.695, 1.715
+S_N_RISER = 0.155
+GAP_Y = 5.97
 
 
 def draw(cell):
-    tg.tg_pair(cell, C2, "D0", "D1", "S", "S_N", "Y")
+    tg.tg_pair(cell, C1, C2, "D0", "D1", "Y")
+
+    # NMOS gates: S_N from C1 to the riser, S from the C1 PMOS gate into C2
+    tg.stub_to_riser(cell, C1, S_N_RISER)
+    tg.gate_cross(cell, C1, C2)
 
     # select inverter in the upper row, gate on the C1 column
     s_n = tg.inverter(cell, C1)
     cell.text("S_N", s_n, 5.5)
     tg.column(cell, C1, 3.24, 4.32)
 
-    # S_N onto the C2 column
-    tg.column(cell, C2, 3.24, 6.26)
-    cell.poly_contact(C2, 6.26)
-    cell.metal(s_n - 0.13, 6.17, C2 + 0.13, 6.35)
+    # S_N onto the riser and the C2 column
+    tg.column(cell, S_N_RISER, 1.40, GAP_Y)
+    cell.poly(S_N_RISER - 0.065, GAP_Y - 0.15, S_N_RISER + 0.235, GAP_Y + 0.15)
+    cell.poly_contact(S_N_RISER + 0.085, GAP_Y)
+    tg.column(cell, C2, 3.24, GAP_Y)
+    cell.poly_contact(C2, GAP_Y)
+    cell.metal(s_n - 0.13, GAP_Y - 0.08, C2 + 0.13, GAP_Y + 0.08)
 
     # S pin on the C1 column
-    cell.poly(C1, 5.69, C1 + 0.35, 5.99)
-    cell.poly_contact(C1 + 0.2, 5.84)
-    cell.pin("S", C1 + 0.07, 5.71, 1.13, 5.97)
+    cell.poly(C1 - 0.065, 5.43, C1 + 0.35, 5.73)
+    cell.poly_contact(C1 + 0.2, 5.58)
+    cell.pin("S", C1 + 0.07, 5.45, 1.13, 5.71)
+
 
 FUNCTIONS = {"Y": "(S & D1) | (!S & D0)"}

@@ -6,14 +6,15 @@ from sprat.cells import tg
 NAME = "sprat_xnor2_hyb_1"
 SITES = 8
 DEVICES = tg.DEVICES
-C1, C2 = tg.C1, 3.23
+C1, C2 = 0.55, 3.23
 A_COLUMN = 2.6
 A_N_RISER, B_N_RISER = 1.40, 1.865
 
 
 def draw(cell):
     # GDI cell on B closed into transmission gates: Y = B ? A : A_N
-    x_d0, x_d1 = tg.tg_pair(cell, C2, "A_N", "A", "B", "B_N", "Y", pins=())
+    x_d0, x_d1 = tg.tg_pair(cell, C1, C2, "A_N", "A", "Y", pins=(), landing=1.44)
+    tg.bridge(cell, C1, C2)
     cell.text("A_N", x_d0, 1.0)
     tg.column(cell, C1, 3.24, 4.32)
 

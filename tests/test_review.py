@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_review.py: parser and runner of the review decks
 # ------------------------------------------------------------------------------
+import re
 import shutil
 import sys
 
@@ -135,8 +136,102 @@ def kit_present():
     return True
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not kit_present(),
-                    reason="needs ngspice and the process kit")
+@pytest.fixture
+def needs_ngspice_fixture():
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    assert kit_present(), "the process kit's ngspice set-up is missing"
+
+
+needs_ngspice = pytest.mark.usefixtures("needs_ngspice_fixture")
+
+
+@needs_ngspice
 def test_case2_runs(tmp_path):
     figures = review.run_case("case2_side_state", "tt", build=tmp_path)
     assert figures["case2_a_to_co_b1_ci0_ps"] > figures["case2_a_to_co_b0_ci1_ps"] > 0
+
+
+# slow: second simulations against deck figures, deselect with -k "not slow"
+
+SLOW_BUILD = review.BUILD.parent / "review_tests"
+
+WAVES_CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p 3n
+wrdata waves.txt v(a2) v(co2)
+let supply_v = vecmax(v(vdd))
+print supply_v
+.endc"""
+
+FOLLOWER = """sprat review test: NMOS source follower passing a one
+.lib cornerMOSlv.lib mos_tt
+.param supply = 1.20
+.temp 25
+
+VDD   vdd 0 {supply}
+XMN   vdd vdd s 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+ILOAD s   0   1n
+
+.control
+set num_threads=1
+op
+let follower_vth_v = v(vdd) - v(s)
+print follower_vth_v
+.endc
+
+.end
+"""
+
+
+def run_text(name, text, tmp_path):
+    decks = tmp_path / "decks"
+    decks.mkdir(exist_ok=True)
+    (decks / f"{name}.sp").write_text(text)
+    shutil.copy(review.DECKS / "sprat_cells.sp", decks)
+    return review.run_case(name, "tt", build=SLOW_BUILD, decks=decks)
+
+
+def crossings(time, values, level, rising):
+    found = []
+    for i in range(len(time) - 1):
+        before, after = values[i], values[i + 1]
+        if (before < level <= after) if rising else (before > level >= after):
+            found.append(time[i] + (level - before) * (time[i + 1] - time[i]) / (after - before))
+    return found
+
+
+@needs_ngspice
+def test_slow_case2_delay_matches_waveforms(tmp_path):
+    deck_ps = review.run_case("case2_side_state", "tt", build=SLOW_BUILD)["case2_a_to_co_b0_ci1_ps"]
+
+    # same circuit, waveforms instead of meas
+    text = (review.DECKS / "case2_side_state.sp").read_text()
+    text, count = re.subn(r"^\.control$.*^\.endc$", WAVES_CONTROL, text, flags=re.MULTILINE | re.DOTALL)
+    assert count == 1
+    half = 0.5 * run_text("case2_waves", text, tmp_path)["supply_v"]
+    rows = (SLOW_BUILD / "case2_waves" / "tt" / "waves.txt").read_text().splitlines()
+    assert rows[0].split() == ["time", "v(a2)", "v(co2)"]
+    time, a, co = zip(*(map(float, row.split()) for row in rows[1:]))
+
+    # A rise to CO rise
+    a_rises = crossings(time, a, half, rising=True)
+    assert len(a_rises) == 1 and not crossings(time, a, half, rising=False)
+    co_rises = [t for t in crossings(time, co, half, rising=True) if t > a_rises[0]]
+    assert co_rises
+    waves_ps = (co_rises[0] - a_rises[0]) * 1e12
+    assert abs(waves_ps - deck_ps) <= max(0.02 * deck_ps, 1.0)
+
+    # CO never falls here, so a swapped target edge leaves the meas empty
+    assert not crossings(time, co, half, rising=False)
+
+
+@needs_ngspice
+def test_slow_case3_level_matches_threshold(tmp_path):
+    figures = review.run_case("case3_weak_carry", "tt", build=SLOW_BUILD)
+    vth = run_text("nmos_follower", FOLLOWER, tmp_path)["follower_vth_v"]
+    expected = figures["case3_supply_v"] - vth
+
+    # 25 %: CO still charges at 5 ns, but half the level or either rail falls outside
+    assert abs(figures["case3_pair_co_110_v"] - expected) <= 0.25 * expected

@@ -4,11 +4,11 @@
 from sprat.cells import tg
 
 NAME = "sprat_xnor2_hyb_1"
-SITES = 8
+SITES = 7
 DEVICES = tg.DEVICES
-C1, C2 = 0.55, 3.23
-A_COLUMN = 2.6
-A_N_RISER, B_N_RISER = 1.40, 1.865
+C1, C2 = 0.55, 2.85
+A_PAD, A_COLUMN = 2.19, 2.49
+A_N_RISER, B_N_RISER = 1.40, 1.795
 
 
 def draw(cell):
@@ -27,21 +27,23 @@ def draw(cell):
 
     # B_N down to the bridge
     tg.column(cell, B_N_RISER, 2.06, 6.0)
-    cell.poly(B_N_RISER - 0.065, 2.06, 2.205, 2.21)
+    cell.poly(B_N_RISER - 0.065, 2.06, C1 + 1.655, 2.21)
     cell.poly_contact(B_N_RISER, 6.0)
     cell.metal(b_n - 0.13, 5.92, B_N_RISER + 0.13, 6.08)
 
-    # A inverter, its gate column down to the A pad beside D1
+    # A inverter, its gate jogging right above the rail to clear the B_N riser
     a_n = tg.inverter(cell, A_COLUMN)
-    tg.column(cell, A_COLUMN, 2.79, 4.32)
-    cell.poly_contact(A_COLUMN, 2.79)
-    cell.pin("A", A_COLUMN - 0.13, 2.66, x_d1 + 0.13, 2.92)
+    tg.column(cell, A_PAD, 2.79, 4.25)
+    cell.poly(A_PAD - 0.065, 4.10, A_COLUMN + 0.065, 4.25)
+    cell.poly(A_COLUMN - 0.065, 4.10, A_COLUMN + 0.065, 4.32)
+    cell.poly_contact(A_PAD, 2.79)
+    cell.pin("A", A_PAD - 0.13, 2.66, x_d1 + 0.13, 2.92)
 
     # A_N down to D0
-    tg.column(cell, A_N_RISER, 2.79, 6.39)
+    tg.column(cell, A_N_RISER, 2.79, 6.5)
     cell.poly_contact(A_N_RISER, 2.79)
     cell.metal(x_d0, 2.66, A_N_RISER + 0.13, 2.92)
-    cell.poly_contact(A_N_RISER, 6.39)
-    cell.metal(A_N_RISER - 0.13, 6.31, a_n + 0.13, 6.47)
+    cell.poly_contact(A_N_RISER, 6.5)
+    cell.metal(A_N_RISER - 0.13, 6.42, a_n + 0.13, 6.58)
 
 FUNCTIONS = {"Y": "!(A ^ B)"}

@@ -1,0 +1,152 @@
+=========================
+sprat design review table
+=========================
+
+This table follows every finding of the plan's design review (DR-1 to DR-8)
+and every case of the second review of the plan (R-1 to R-4) into the
+project: the failing case, its severity, the fix or the reason for none, and
+the test, run or part of the plan that covers it. Rows whose part is not built
+yet are also rows of ``signoff/pending``.
+
+1. Design review findings
+=========================
+
+The findings below were raised against the plan before any design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Characterisation at one table a side state overruns the 60-minute CI
+       limit.
+     - high
+     - One table an arc at the slowest side state, stop time from slew and
+       load, tt and ss in CI, budgets as transient counts.
+     - ``.ci/run`` prints the wall time of each stage (install, build, unit,
+       signoff, test). The characterisation budget is measured once the
+       characteriser exists (``plan:view:liberty_tables``).
+   * - DR-2
+     - The full-swing bench cannot catch the mux PMOS-loss fault, because Y
+       drives no gate inside the cell and inner nets cannot be probed under a
+       layout fault.
+     - high
+     - The swing check judges every output under one sg13g2_inv_1 and every
+       inner gate-driving net, and the generator labels those nets.
+     - ``tests/test_checks.py``: every inner gate-driving net of both cells
+       (S_N, A_N, B_N) carries a text label on Metal1 in the top cell. The
+       bench and its fault are rows ``plan:bench:full_swing`` and
+       ``plan:fault:mux2_pmos_loss``.
+   * - DR-3
+     - The full-swing bench fails a correct DCVSL cell with both rails of an
+       input high.
+     - medium
+     - The bench drives only vectors that the cell's ``legal`` expression
+       allows; the reversed-pair fault is caught by logic.
+     - Not built: ``plan:cell:sprat_xor2_dcvsl_1``,
+       ``plan:bench:full_swing``, ``plan:fault:dcvsl_pair_reversed``.
+   * - DR-4
+     - Sign-off's 1.35x capacitance and energy comparisons cannot serve
+       pass-through pins.
+     - high
+     - Characterise as sign-off defines; where its comparison cannot serve, a
+       'tool:' row says what was seen and the study's driver-side figures
+       stand in.
+     - Not built: ``plan:view:liberty_tables``, ``plan:bench:adder_study``.
+       Both cells built so far have pass-through outputs.
+   * - DR-5
+     - Eight pass-gate carry stages miss the 5 ns window at ss.
+     - medium
+     - At most four transmission gates in series; a restoring tile at least
+       every fourth stage of sprat_rca8.
+     - Not built: ``plan:macro:sprat_rca8``.
+   * - DR-6
+     - A failed measurement inside an ngspice ``.control`` loop passes
+       silently.
+     - medium
+     - Windows from slew and load, one tagged line a point, a missing or
+       unparsed value fails, a test plants a short window.
+     - The review runner ``sprat/review.py`` already fails on a missing,
+       repeated or unparsed figure (``tests/test_review.py``). The
+       characteriser is not built: ``plan:check:characteriser``.
+   * - DR-7
+     - No single Metal2 track grid holds the pins (tech LEF 0.48 um against
+       the flow's 0.42 um).
+     - low
+     - Pins follow the tech LEF's 0.48 um grid; the block makes its tracks
+       from the tech LEF.
+     - ``tests/test_checks.py``: every signal pin of both LEFs holds a Via1
+       Metal1 landing centred on a 0.48 um grid line. The block's tracks:
+       ``plan:block:routed``.
+   * - DR-8
+     - The dual-rail XOR's energy leaves out making its complements.
+     - low
+     - Each complement is made by one sg13g2_inv_1 from the true driver and
+       counted as the cell's energy.
+     - Not built: ``plan:bench:adder_study``.
+
+2. Second review of the plan
+============================
+
+Each case below was simulated once at schematic level with the kit's PSP
+models, inputs driven through sg13g2_inv_1 pairs, by ``python -m
+sprat.review`` at commit b05dc25 (decks in ``benches/review``). All four
+cases held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Id
+     - Case
+     - What the bench showed (tt unless stated)
+     - Fix
+   * - R-1
+     - In sprat_fa_hyb_1 the sum mux hangs S's load on H, which also selects
+       the carry mux, so B to CO slows with the load on S and no table shows
+       it.
+     - B to CO took 133 ps with 1 fF on S and 410 ps with 0.3 pF. With the
+       sum mux on swapped data and an inverter at S, it took 112 ps for both
+       loads.
+     - The adder's description carries the rule that S must not load H or
+       H_N (``plan:cell:sprat_fa_hyb_1``).
+   * - R-2
+     - Tables at the slowest side state credit hold checks with the slow
+       delay.
+     - A rise to CO rise took 198 ps with B = 1, CI = 0 and 30 ps with B = 0,
+       CI = 1 (319 and 50 ps at ss).
+     - Each arc also gets its fastest side state under a ``when`` condition
+       (``plan:view:liberty_hold_arcs``).
+   * - R-3
+     - A full-swing check that visits each vector once, in Gray order, passes
+       an adder whose carry gate from A has no PMOS.
+     - In Gray order CO ended every vector at a rail or above it (1.264 V at
+       111 and 110, held by charge). The single step 100 to 110 left CO at
+       0.797 V, 34 % short of VDD (0.701 V and 35 % at ss).
+     - The bench judges the end of every ordered pair of legal vectors
+       (``plan:bench:full_swing``). A floating output can sit a few percent
+       above VDD, so the limit is taken as a shortfall from the expected
+       rail.
+   * - R-4
+     - Chained pass-through cells are slower than their summed Liberty
+       delays, and nothing stops synthesis from chaining them.
+     - Four sprat_mux2_tg_1 chained through D0 took 203 ps (rise) and 170 ps
+       (fall), against 106 and 107 ps for four single stages.
+     - Still open (``plan:view:pass_through``): restoring row versions, or
+       ``dont_use`` on the pass-through cells with each macro characterised
+       as a whole, come with the Liberty tables.
+
+3. Figure checks
+================
+
+The review's figures were compared once with a second source by the slow tests
+in ``tests/test_review.py``. The case 2 delay of 29.5 ps was computed again in
+Python from the waveforms of a second run of the same circuit and agreed
+within 0.001 ps. The case 3 level of 0.797 V lies 12 % below VDD less the
+threshold of a single sg13_lv_nmos source follower (0.909 V), which the test
+bounds at 25 % because CO is still charging when the vector ends.

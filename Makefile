@@ -5,8 +5,7 @@ PYTHON ?= python3
 CELLS  := sprat_mux2_tg_1 sprat_xnor2_hyb_1
 SOURCES := $(wildcard sprat/*.py sprat/cells/*.py cells/*/*.cdl) tech/template.csv
 
-export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 .PHONY: all layouts views test unit signoff template update-views review clean
 

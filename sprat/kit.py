@@ -12,7 +12,9 @@ class KitError(RuntimeError):
 
 
 def pdk_root():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
     return Path(root)
 
 

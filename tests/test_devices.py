@@ -41,20 +41,23 @@ def test_missing_magic_fails(tmp_path):
         build([Device("nmos", 0.74)], tmp_path, magic=str(tmp_path / "nomagic"))
 
 
-def test_failed_magic_run_fails_with_its_message(tmp_path):
+def fake_magic(tmp_path, body):
     stub = tmp_path / "magic"
-    stub.write_text("#!/bin/sh\necho 'Error: no license for sg13g2' >&2\nexit 3\n")
+    stub.write_text("#!/bin/sh\n" + body)
     stub.chmod(0o755)
+    return str(stub)
+
+
+def test_failed_magic_run_fails_with_its_message(tmp_path):
+    magic = fake_magic(tmp_path, "echo 'Error: no license for sg13g2' >&2\nexit 3\n")
     with pytest.raises(DeviceError, match="no license for sg13g2"):
-        build([Device("nmos", 0.74)], tmp_path / "out", magic=str(stub))
+        build([Device("nmos", 0.74)], tmp_path / "out", magic=magic)
 
 
 def test_magic_run_without_output_fails(tmp_path):
-    stub = tmp_path / "magic"
-    stub.write_text("#!/bin/sh\necho 'Loading script'\nexit 0\n")
-    stub.chmod(0o755)
+    magic = fake_magic(tmp_path, "echo 'Loading script'\nexit 0\n")
     with pytest.raises(DeviceError, match="missing"):
-        build([Device("nmos", 0.74)], tmp_path / "out", magic=str(stub))
+        build([Device("nmos", 0.74)], tmp_path / "out", magic=magic)
 
 
 def test_unknown_kit_fails(tmp_path):

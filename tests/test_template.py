@@ -26,7 +26,7 @@ def test_frame_values():
     assert table["metal2_pitch"] == pytest.approx(table["site_width"])
 
 
-def test_unknown_kit_fails(monkeypatch):
+def test_unknown_kit_fails():
     with pytest.raises(kit.KitError, match="nokit"):
         template.generate("nokit")
 
@@ -73,3 +73,9 @@ def test_unreadable_gds_fails(tmp_path):
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(template.TemplateError, match="cannot read"):
         template.build_rows(tmp_path / "none.lef", kit.tech_lef(), kit.stdcell_gds())
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        template.generate()

@@ -1,9 +1,7 @@
 # ------------------------------------------------------------------------------
 # checks.py: pin grid and inner-net label checks
 # ------------------------------------------------------------------------------
-import argparse
 import re
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -137,27 +135,3 @@ def unlabelled_gate_nets(cdl_path, gds_path, cell_name):
         raise CheckError(f"cannot read {cdl_path}: {error.strerror}") from None
     wanted = gate_nets(text, cell_name, Path(cdl_path).name)
     return sorted(set(wanted) - labelled_nets(gds_path, cell_name))
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sprat.checks")
-    parser.add_argument("cells", nargs="+")
-    args = parser.parse_args(argv)
-    failed = False
-    try:
-        for cell in args.cells:
-            for miss in off_grid_pins(Path("lef") / f"{cell}.lef"):
-                print(f"{miss}: no Via1 landing on the {GRID} um Metal2 grid")
-                failed = True
-            for net in unlabelled_gate_nets(Path("cells") / cell / f"{cell}.cdl",
-                                            Path("build/gds") / f"{cell}.gds", cell):
-                print(f"{cell}/{net}: inner gate net without a text label")
-                failed = True
-    except CheckError as error:
-        print(f"checks: {error}", file=sys.stderr)
-        return 1
-    return 1 if failed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

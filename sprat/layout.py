@@ -6,7 +6,6 @@ from pathlib import Path
 import klayout.db as db
 
 from sprat import template
-from sprat.devices import Device
 
 LAYERS = {
     "activ":     (1, 0),
@@ -24,7 +23,6 @@ DBU = 0.001
 CONT = 0.16
 CONT_POLY = 0.07
 CONT_METAL1 = 0.05
-POLY_WIDTH = 0.13
 ACTIV_AREA = 0.122
 
 
@@ -71,7 +69,7 @@ class CellLayout:
         self.box("metal1pin", x0, y0, x1, y1)
         self.text(net, (x0 + x1) / 2, (y0 + y1) / 2)
 
-    def poly_contact(self, x, y, metal=(0.05, 0.05)):
+    def poly_contact(self, x, y, metal=(CONT_METAL1, CONT_METAL1)):
         """Cont on a GatPoly pad at (x, y), with its Metal1 pad grown by metal (x, y)."""
         half = CONT / 2
         pad = half + CONT_POLY
@@ -113,7 +111,7 @@ class CellLayout:
 
     def frame(self):
         t = self.table
-        w, h, row = self.width, self.height, t["row_height"]
+        w, h = self.width, self.height
         half = t["rail_width"] / 2
 
         # rails
@@ -129,8 +127,8 @@ class CellLayout:
             self.box("activ", 0, y0, w, y1)
             self.box("psd", -t["psd_overhang"], p0, w + t["psd_overhang"], p1)
 
-        # n-tap under VDD, opened where poly crosses
-        # pieces too small for the Activ area rule are left out
+        # n-tap under VDD, opened where poly crosses; a piece left smaller
+        # than the Activ area rule is dropped
         smallest = ACTIV_AREA / (t["ntap_activ_top"] - t["ntap_activ_bottom"])
         x = 0.0
         for gap0, gap1 in sorted(self.tap_gaps) + [(w, w)]:

@@ -235,3 +235,48 @@ def test_slow_case3_level_matches_threshold(tmp_path):
 
     # 25 %: CO still charges at 5 ns, but half the level or either rail falls outside
     assert abs(figures["case3_pair_co_110_v"] - expected) <= 0.25 * expected
+
+
+# case 3 judgement on planted levels
+
+def judgement_lines():
+    text = (review.DECKS / "case3_weak_carry.sp").read_text()
+    start = text.index("let short100")
+    end = text.index("\n", text.index("let case3_pair_pass"))
+    return text[start:end]
+
+
+def judge(levels, pair, tmp_path):
+    """Runs the deck's own shortfall lines on planted CO levels (V at 1.2 V)."""
+    plants = "\n".join(f"let g{vector} = {value}" for vector, value in levels.items())
+    deck = tmp_path / "judge.sp"
+    deck.write_text("case 3 judgement on planted levels\nV1 vdd 0 1.2\nR1 vdd 0 1k\n.control\n"
+                    "set num_threads=1\nop\nlet supply_v = v(vdd)\n"
+                    f"{plants}\nlet p110 = {pair}\n{judgement_lines()}\n"
+                    "print case3_gray_short_pct case3_gray_pass case3_pair_pass\n.endc\n.end\n")
+    run = review.subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                                cwd=tmp_path)
+    assert run.returncode == 0, run.stderr
+    names = ["case3_gray_short_pct", "case3_gray_pass", "case3_pair_pass"]
+    return review.parse_figures(run.stdout, names)
+
+
+RAILS = {"100": 0, "101": 1.2, "111": 1.2, "110": 1.2, "010": 0, "011": 1.2, "001": 0, "000": 0}
+
+
+@needs_ngspice
+def test_case3_limit_just_met_and_just_missed(tmp_path):
+    met = judge(dict(RAILS, **{"111": 1.2 * 0.951}), 1.2 * 0.951, tmp_path)
+    assert met["case3_gray_pass"] == 1 and met["case3_pair_pass"] == 1
+    missed = judge(dict(RAILS, **{"111": 1.2 * 0.949}), 1.2 * 0.949, tmp_path)
+    assert missed["case3_gray_pass"] == 0 and missed["case3_pair_pass"] == 0
+
+
+@needs_ngspice
+def test_case3_worst_vector_in_both_orders(tmp_path):
+    low_first = judge(dict(RAILS, **{"101": 1.2 * 0.97, "011": 1.2 * 0.96}), 1.2, tmp_path)
+    high_first = judge(dict(RAILS, **{"101": 1.2 * 0.96, "011": 1.2 * 0.97}), 1.2, tmp_path)
+    assert low_first["case3_gray_short_pct"] == pytest.approx(4.0)
+    assert high_first["case3_gray_short_pct"] == pytest.approx(4.0)
+    low_side = judge(dict(RAILS, **{"010": 1.2 * 0.03, "001": 1.2 * 0.02}), 1.2, tmp_path)
+    assert low_side["case3_gray_short_pct"] == pytest.approx(3.0)

@@ -13,6 +13,8 @@ BUILD = Path("build")
 
 
 def recipe(name):
+    if name not in CELLS:
+        raise KeyError(f"no cell '{name}'; the cells are {', '.join(CELLS)}")
     return importlib.import_module(f"sprat.cells.{name}")
 
 
@@ -37,8 +39,8 @@ def main(argv=None):
     try:
         for name, path in build_cells(args.cells, args.build).items():
             print(f"{name}: {path}")
-    except (devices.DeviceError, kit.KitError) as error:
-        print(f"build: {error}", file=sys.stderr)
+    except (devices.DeviceError, kit.KitError, KeyError) as error:
+        print(f"build: {error.args[0]}", file=sys.stderr)
         return 1
     return 0
 

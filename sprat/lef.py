@@ -21,7 +21,10 @@ class LefError(RuntimeError):
 
 def pin_directions(cdl_path, cell):
     """{port: I/O/B} from the *.PININFO line of the schematic."""
-    text = Path(cdl_path).read_text()
+    try:
+        text = Path(cdl_path).read_text()
+    except OSError as error:
+        raise LefError(f"cannot read {cdl_path}: {error.strerror}") from None
     match = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*?)$\s*^\*\.PININFO\s+(.*?)$", text, re.M | re.I)
     if not match:
         raise LefError(f"{cdl_path}: no .SUBCKT {cell} with a *.PININFO line")
@@ -50,7 +53,10 @@ def _rects(region):
 
 def abstract(gds_path, cell_name, cdl_path):
     layout = db.Layout()
-    layout.read(str(gds_path))
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LefError(f"cannot read {gds_path}: {error}") from None
     cell = layout.cell(cell_name)
     if cell is None:
         raise LefError(f"{gds_path}: no cell {cell_name}")

@@ -25,7 +25,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write_views(args.cells, args.build, args.out)
-    except (lef.LefError, OSError) as error:
+    except (lef.LefError, OSError, KeyError) as error:
         print(f"views: {error}", file=sys.stderr)
         return 1
     return 0

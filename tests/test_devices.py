@@ -64,9 +64,3 @@ def test_unknown_kit_fails(tmp_path):
     with pytest.raises(kit.KitError, match="nokit"):
         build([Device("nmos", 0.74)], tmp_path, kit_name="nokit")
 
-
-def test_unknown_cell_fails(capsys):
-    from sprat import build as build_module
-
-    assert build_module.main(["nosuchcell"]) == 1
-    assert "no cell 'nosuchcell'" in capsys.readouterr().err

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from sprat.gds import read_cell
 from sprat.layout import LAYERS
 
 GRID = 0.48
@@ -106,14 +107,7 @@ def gate_nets(cdl_text, cell, source="CDL"):
 
 def labelled_nets(gds_path, cell_name):
     """Names of the text labels in the top cell that sit on Metal1."""
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {gds_path}: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"{gds_path}: no cell {cell_name}")
+    layout, cell = read_cell(gds_path, cell_name, CheckError)
     metal_index = layout.find_layer(*LAYERS["metal1"])
     text_index = layout.find_layer(*LAYERS["metal1txt"])
     if metal_index is None or text_index is None:

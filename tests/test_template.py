@@ -66,7 +66,7 @@ def test_missing_pitch_fails(tmp_path):
 def test_unreadable_gds_fails(tmp_path):
     gds = tmp_path / "sg13g2_stdcell.gds"
     gds.write_bytes(b"not a gds")
-    with pytest.raises(template.TemplateError, match="unreadable GDS"):
+    with pytest.raises(template.TemplateError, match="cannot read"):
         template.build_rows(kit.stdcell_lef(), kit.tech_lef(), gds)
 
 

@@ -2,7 +2,6 @@
 # Makefile: sprat cell library
 # ------------------------------------------------------------------------------
 PYTHON ?= python3
-CELLS  := sprat_mux2_tg_1 sprat_xnor2_hyb_1
 SOURCES := $(wildcard sprat/*.py sprat/cells/*.py cells/*/*.cdl) tech/template.csv
 
 export PDK := ihp-sg13g2
@@ -17,11 +16,11 @@ all: layouts views
 
 layouts: build/gds/.stamp
 build/gds/.stamp: $(SOURCES)
-	$(PYTHON) -m sprat.build $(CELLS)
+	$(PYTHON) -m sprat.build
 	touch $@
 
 views: layouts
-	$(PYTHON) -m sprat.views --out build/lef $(CELLS)
+	$(PYTHON) -m sprat.views --out build/lef
 	$(PYTHON) -m sprat.liberty --out build/lib
 
 # committed copies of the generated views

@@ -32,9 +32,7 @@ def draw(cell):
     cell.metal(s_n - 0.13, GAP_Y - 0.08, C2 + 0.13, GAP_Y + 0.08)
 
     # S pin on the C1 column
-    cell.poly(C1 - 0.065, 5.43, C1 + 0.35, 5.73)
-    cell.poly_contact(C1 + 0.2, 5.58)
-    cell.pin("S", C1 + 0.07, 5.45, 1.13, 5.71)
+    tg.gate_pin(cell, C1, "S", 1.13, 5.71)
 
 
 FUNCTIONS = {"Y": "(S & D1) | (!S & D0)"}

@@ -21,9 +21,7 @@ def draw(cell):
     # B inverter on the C1 column, B pin on its gate
     b_n = tg.inverter(cell, C1)
     cell.text("B_N", b_n, 5.5)
-    cell.poly(C1, 5.43, C1 + 0.35, 5.73)
-    cell.poly_contact(C1 + 0.2, 5.58)
-    cell.pin("B", C1 + 0.07, 5.45, 1.105, 5.74)
+    tg.gate_pin(cell, C1, "B", 1.105, 5.74)
 
     # B_N down to the bridge
     tg.column(cell, B_N_RISER, 2.06, 6.0)
@@ -45,5 +43,6 @@ def draw(cell):
     cell.metal(x_d0, 2.66, A_N_RISER + 0.13, 2.92)
     cell.poly_contact(A_N_RISER, 6.5)
     cell.metal(A_N_RISER - 0.13, 6.42, a_n + 0.13, 6.58)
+
 
 FUNCTIONS = {"Y": "!(A ^ B)"}

@@ -93,6 +93,13 @@ def inverter(cell, x):
     return x - PITCH
 
 
+def gate_pin(cell, x, net, right, top):
+    """Input pin on the upper-row gate at x, with its tab out to right and up to top."""
+    cell.poly(x - 0.065, 5.43, x + 0.35, 5.73)
+    cell.poly_contact(x + 0.2, 5.58)
+    cell.pin(net, x + 0.07, 5.45, right, top)
+
+
 def column(cell, x, y0, y1):
     """Poly column across the middle rail."""
     cell.poly(x - 0.065, y0, x + 0.065, y1)

@@ -6,9 +6,9 @@ SOURCES := $(wildcard sprat/*.py sprat/cells/*.py cells/*/*.cdl) tech/template.c
 
 export PDK := ihp-sg13g2
 
-.PHONY: all layouts views test unit signoff template update-views review clean
+.PHONY: all layouts views test unit signoff template update-views review study sizing deck clean
 
-all: layouts views
+all: layouts views study
 
 # ------------------------------------------------------------------------------
 # Build
@@ -45,6 +45,24 @@ signoff: all
 
 review:
 	$(PYTHON) -m sprat.review
+
+# ------------------------------------------------------------------------------
+# Adder study
+# ------------------------------------------------------------------------------
+
+CORNER ?= tt
+STUDY := build/study/$(CORNER)/results.json
+
+study: $(STUDY)
+$(STUDY): build/gds/.stamp sprat/study.py $(wildcard cells/*/*.cdl) benches/study/kit_adders.v
+	$(PYTHON) -m sprat.study --corner $(CORNER)
+
+sizing:
+	$(PYTHON) -m sprat.sizing --corner $(CORNER)
+
+# the sign-off deck of the study, committed
+deck:
+	$(PYTHON) -m sprat.study --deck benches/study/study.sp
 
 clean:
 	rm -rf build

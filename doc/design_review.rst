@@ -2,9 +2,10 @@
 sprat design review table
 =========================
 
-This table follows every finding of the plan's design review (DR-1 to DR-8)
-and every case of the second review of the plan (R-1 to R-4) into the
-project: the failing case, its severity, the fix or the reason for none, and
+This table follows every finding of the plan's design review (DR-1 to DR-8),
+every case of the second review of the plan (R-1 to R-4) and every finding of
+the review of the plan's changes after the first cells (DR-9 to DR-13) into
+the project: the failing case, its severity, the fix or the reason for none, and
 the test, run or part of the plan that covers it. Rows whose part is not built
 yet are also rows of ``signoff/pending``.
 
@@ -141,7 +142,65 @@ cases held.
        ``dont_use`` on the pass-through cells with each macro characterised
        as a whole, come with the Liberty tables.
 
-3. Figure checks
+3. Review of the changes after the first cells
+==============================================
+
+The findings below were raised against the plan after the first two cells and
+a first study run, and worked on schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-9
+     - One pass stage driven by a restoring output is not modelled by
+       Liberty either (sprat_mux2_tg_1 D0 behind an sg13g2_inv_1 pair: real
+       over summed delay 1.26 at 10 fF, 1.99 at 300 fF).
+     - high
+     - Pass-through cells are ``dont_use`` and their datasheets give the
+       ratio; only restoring cells go to synthesis; the block's timing is not
+       signed off by Liberty alone.
+     - The study bench reports the drivers' charge into every pin of every
+       cell (``doc/study.rst``), which stands in for Liberty's pin
+       capacitance at pass-through pins. ``dont_use`` and the datasheet ratio
+       wait for the Liberty tables (``plan:view:pass_through``), and the block
+       rule for the block (``plan:check:block``).
+   * - DR-10
+     - The macro's characterisation overruns the budget, and a side-state
+       probe over 2^16 states cannot run.
+     - high
+     - Side states from analysis, 3 x 3 tables, the macro's times measured
+       before its configuration joins CI.
+     - Not built: ``plan:macro:sprat_rca8``.
+   * - DR-11
+     - Every ordered pair of vectors cannot cover the macro, and the leaf
+       full-swing budget was short.
+     - high
+     - The macro takes a stated sequence; the leaf bench is budgeted for tt
+       and ss inside the sign-off row.
+     - Not built: ``plan:bench:full_swing`` and ``plan:macro:sprat_rca8``.
+   * - DR-12
+     - Sign-off cannot judge a separate macro Liberty under the locked
+       corners.
+     - medium
+     - The macro gets a configuration of its own, with its own limits and
+       Liberty files, and ``vectors`` for the edges that sampling misses.
+     - Not built: ``plan:macro:sprat_rca8``.
+   * - DR-13
+     - The area bound of 50.8 um2 fails a cell equal to the kit composite.
+     - low
+     - The bound is 50.8032 um2, and 13 sites are the aim.
+     - ``tests/test_study.py`` computes the kit composite's area from the
+       kit's LEF (sg13g2_and2_1, sg13g2_a21o_1 and two sg13g2_xor2_1) and
+       holds the locked goal equal to it. The goal is judged once the layout
+       exists (``sprat:goals:sprat_fa_hyb_1.area_um2``).
+
+4. Figure checks
 ================
 
 The review's figures were compared once with a second source by the slow tests

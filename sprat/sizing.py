@@ -1,0 +1,474 @@
+# ------------------------------------------------------------------------------
+# sizing.py: candidate adders and the least-energy search
+# ------------------------------------------------------------------------------
+import argparse
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from sprat import kit, study
+
+BUILD = study.BUILD.parent / "sizing"
+
+# ------------------------------------------------------------------------------
+# Circuits
+# ------------------------------------------------------------------------------
+
+MODELS = {"n": ("sg13_lv_nmos", "VSS"), "p": ("sg13_lv_pmos", "VDD")}
+
+
+def device(name, drain, gate, source, kind, width):
+    model, body = MODELS[kind]
+    return f"{name} {drain} {gate} {source} {body} {model} m=1 w={width:g}u l=0.13u ng=1"
+
+
+class Netlist:
+    """Devices of one candidate, numbered in order as MN0, MP0, MN1 and so on."""
+
+    def __init__(self):
+        self.lines = []
+        self.count = {"n": 0, "p": 0}
+
+    def comment(self, text):
+        self.lines += ["", f"* {text}"]
+
+    def mos(self, kind, drain, gate, source, width):
+        name = f"M{kind.upper()}{self.count[kind]}"
+        self.count[kind] += 1
+        self.lines.append(device(name, drain, gate, source, kind, width))
+
+    def inverter(self, output, gate, size):
+        self.mos("n", output, gate, "VSS", size[0])
+        self.mos("p", output, gate, "VDD", size[1])
+
+    def gate(self, output, data, on_high, on_low, size):
+        """Transmission gate from data to output, open while on_high is 1 (on_low its complement)."""
+        self.mos("n", output, on_high, data, size[0])
+        self.mos("p", output, on_low, data, size[1])
+
+    def transistors(self):
+        return self.count["n"] + self.count["p"]
+
+
+def hybrid(sizes, carry="A_N", buffered_a=False, buffered_h=False, restoring_carry=True):
+    """Hybrid adder: H = A xnor B from a TG mux, TG sum and carry muxes."""
+    net = Netlist()
+    net.comment("input inverters")
+    net.inverter("A_N", "A", sizes["inv"])
+    net.inverter("B_N", "B", sizes["inv"])
+    data_a = "A"
+    if buffered_a:
+        net.inverter("A_P", "A_N", sizes["inv"])
+        data_a = "A_P"
+    net.comment("H = B ? A : A_N")
+    net.gate("H", data_a, "B", "B_N", sizes["xnor"])
+    net.gate("H", "A_N", "B_N", "B", sizes["xnor"])
+    net.inverter("H_N", "H", sizes["h"])
+    select, select_n = "H", "H_N"
+    if buffered_h:
+        net.inverter("H_P", "H_N", sizes["h"])
+        select = "H_P"
+    net.inverter("CI_N", "CI", sizes["inv"])
+    net.comment("sum mux S_N = CI ? H_N : H, and the S inverter")
+    net.gate("S_N", "H", "CI_N", "CI", sizes["sum"])
+    net.gate("S_N", "H_N", "CI", "CI_N", sizes["sum"])
+    net.inverter("S", "S_N", sizes["out"])
+    if restoring_carry:
+        net.comment(f"carry mux CO_N = H ? {carry} : CI_N, and the CO inverter")
+        net.gate("CO_N", carry, select, select_n, sizes["carry"])
+        net.gate("CO_N", "CI_N", select_n, select, sizes["carry"])
+        net.inverter("CO", "CO_N", sizes["out"])
+    else:
+        net.comment("carry mux CO = H ? A : CI")
+        net.gate("CO", "A", select, select_n, sizes["carry"])
+        net.gate("CO", "CI", select_n, select, sizes["carry"])
+    return net
+
+
+def mirror(sizes):
+    """28T mirror adder with output inverters."""
+    net = Netlist()
+    wn, wp = sizes["carry"]
+    net.comment("carry stage CO_N")
+    net.mos("p", "P1", "A", "VDD", wp)
+    net.mos("p", "P1", "B", "VDD", wp)
+    net.mos("p", "CO_N", "CI", "P1", wp)
+    net.mos("p", "P2", "A", "VDD", wp)
+    net.mos("p", "CO_N", "B", "P2", wp)
+    net.mos("n", "N1", "A", "VSS", wn)
+    net.mos("n", "N1", "B", "VSS", wn)
+    net.mos("n", "CO_N", "CI", "N1", wn)
+    net.mos("n", "N2", "A", "VSS", wn)
+    net.mos("n", "CO_N", "B", "N2", wn)
+    wn, wp = sizes["sum"]
+    net.comment("sum stage S_N")
+    net.mos("p", "P3", "A", "VDD", wp)
+    net.mos("p", "P3", "B", "VDD", wp)
+    net.mos("p", "P3", "CI", "VDD", wp)
+    net.mos("p", "S_N", "CO_N", "P3", wp)
+    net.mos("p", "P4", "A", "VDD", wp)
+    net.mos("p", "P5", "B", "P4", wp)
+    net.mos("p", "S_N", "CI", "P5", wp)
+    net.mos("n", "N3", "A", "VSS", wn)
+    net.mos("n", "N3", "B", "VSS", wn)
+    net.mos("n", "N3", "CI", "VSS", wn)
+    net.mos("n", "S_N", "CO_N", "N3", wn)
+    net.mos("n", "N4", "A", "VSS", wn)
+    net.mos("n", "N5", "B", "N4", wn)
+    net.mos("n", "S_N", "CI", "N5", wn)
+    net.comment("output inverters")
+    net.inverter("CO", "CO_N", sizes["out"])
+    net.inverter("S", "S_N", sizes["out"])
+    return net
+
+
+def half_hybrid(sizes, buffered_a=False):
+    """Half adder on the hybrid XNOR: S from H, CO = NOR(A_N, B_N)."""
+    net = Netlist()
+    net.comment("input inverters")
+    net.inverter("A_N", "A", sizes["inv"])
+    net.inverter("B_N", "B", sizes["inv"])
+    data_a = "A"
+    if buffered_a:
+        net.inverter("A_P", "A_N", sizes["inv"])
+        data_a = "A_P"
+    net.comment("H = B ? A : A_N, and the S inverter")
+    net.gate("H", data_a, "B", "B_N", sizes["xnor"])
+    net.gate("H", "A_N", "B_N", "B", sizes["xnor"])
+    net.inverter("S", "H", sizes["out"])
+    net.comment("CO = NOR(A_N, B_N)")
+    wn, wp = sizes["out"]
+    net.mos("n", "CO", "A_N", "VSS", wn)
+    net.mos("n", "CO", "B_N", "VSS", wn)
+    net.mos("p", "C1", "A_N", "VDD", 2 * wp)
+    net.mos("p", "CO", "B_N", "C1", 2 * wp)
+    return net
+
+
+def half_static(sizes):
+    """Static half adder: CO_N = NAND(A, B), S_N = OAI21(A, B, CO_N), two output inverters."""
+    net = Netlist()
+    wn, wp = sizes["gate"]
+    net.comment("CO_N = NAND(A, B)")
+    net.mos("n", "N1", "A", "VSS", 2 * wn)
+    net.mos("n", "CO_N", "B", "N1", 2 * wn)
+    net.mos("p", "CO_N", "A", "VDD", wp)
+    net.mos("p", "CO_N", "B", "VDD", wp)
+    net.comment("S_N = !((A + B) & CO_N)")
+    net.mos("n", "N2", "A", "VSS", 2 * wn)
+    net.mos("n", "N2", "B", "VSS", 2 * wn)
+    net.mos("n", "S_N", "CO_N", "N2", 2 * wn)
+    net.mos("p", "P1", "A", "VDD", 2 * wp)
+    net.mos("p", "S_N", "B", "P1", 2 * wp)
+    net.mos("p", "S_N", "CO_N", "VDD", wp)
+    net.comment("output inverters")
+    net.inverter("CO", "CO_N", sizes["out"])
+    net.inverter("S", "S_N", sizes["out"])
+    return net
+
+
+def half_kit_style(sizes):
+    """Half adder of NOR and AOI21 for S and NAND with an inverter for CO."""
+    net = Netlist()
+    wn, wp = sizes["gate"]
+    net.comment("N1 = NOR(A, B)")
+    net.mos("n", "N1", "A", "VSS", wn)
+    net.mos("n", "N1", "B", "VSS", wn)
+    net.mos("p", "P1", "A", "VDD", 2 * wp)
+    net.mos("p", "N1", "B", "P1", 2 * wp)
+    net.comment("S = !(A & B | N1)")
+    wn, wp = sizes["out"]
+    net.mos("n", "N2", "A", "VSS", 2 * wn)
+    net.mos("n", "S", "B", "N2", 2 * wn)
+    net.mos("n", "S", "N1", "VSS", wn)
+    net.mos("p", "P2", "A", "VDD", 2 * wp)
+    net.mos("p", "P2", "B", "VDD", 2 * wp)
+    net.mos("p", "S", "N1", "P2", 2 * wp)
+    net.comment("CO_N = NAND(A, B), and the CO inverter")
+    wn, wp = sizes["gate"]
+    net.mos("n", "N3", "A", "VSS", 2 * wn)
+    net.mos("n", "CO_N", "B", "N3", 2 * wn)
+    net.mos("p", "CO_N", "A", "VDD", wp)
+    net.mos("p", "CO_N", "B", "VDD", wp)
+    net.inverter("CO", "CO_N", sizes["out"])
+    return net
+
+
+CIRCUITS = {
+    "hyb22": lambda sizes: hybrid(sizes, restoring_carry=False),
+    "hyb24": lambda sizes: hybrid(sizes),
+    "hyb24b": lambda sizes: hybrid(sizes, carry="B_N"),
+    "hyb26": lambda sizes: hybrid(sizes, buffered_a=True),
+    "hyb26h": lambda sizes: hybrid(sizes, buffered_h=True),
+    "mirror28": mirror,
+    "ha14h": half_hybrid,
+    "ha16h": lambda sizes: half_hybrid(sizes, buffered_a=True),
+    "ha14s": half_static,
+    "ha16s": half_kit_style,
+}
+
+FAMILY = {"hyb": "sprat_fa_hyb_1", "mir": "sprat_fa_mirror_1", "ha1": "sprat_ha_1"}
+
+
+@dataclass(frozen=True)
+class Candidate:
+    name: str
+    circuit: str
+    sizes: tuple
+
+    @property
+    def target(self):
+        return FAMILY[self.circuit[:3]]
+
+    @property
+    def ports(self):
+        return "A B S CO VDD VSS" if self.target == "sprat_ha_1" else "A B CI S CO VDD VSS"
+
+    def netlist(self):
+        return CIRCUITS[self.circuit](dict(self.sizes))
+
+    def cdl(self, cell=None):
+        net = self.netlist()
+        cell = cell or self.name
+        directions = " ".join(f"{port}:{'B' if port in ('VDD', 'VSS') else 'O' if port in ('S', 'CO') else 'I'}"
+                              for port in self.ports.split())
+        return "\n".join([f".SUBCKT {cell} {self.ports}", f"*.PININFO {directions}", *net.lines,
+                          ".ENDS", ""])
+
+    @property
+    def label(self):
+        return self.name.replace("-", "_")
+
+    def dut(self):
+        if self.target == "sprat_ha_1":
+            return study.Dut(self.label, self.label, tuple(self.ports.split()), ("A", "B"), study.HALF)
+        return study.adder(self.label, self.label)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+KIT_BARS = {"sprat_fa_hyb_1": "kit", "sprat_fa_mirror_1": "kit", "sprat_ha_1": "kitha"}
+
+
+def run_one(dut, corner, build, netlists, ngspice):
+    group = study.Group(dut.label, f"sizing candidate {dut.label}", (dut,))
+    return study.run_group(group, corner, build=build, netlists=netlists, ngspice=ngspice)["cells"][dut.label]
+
+
+def run_candidates(candidates, corner="tt", build=BUILD, workers=None, ngspice="ngspice",
+                   extracted_dir=None):
+    """Runs the kit bars and every candidate, each in a deck of its own; returns {name: figures or error}."""
+    inverter = study.extracted("sg13g2_inv_1", extracted_dir or study.ROOT / "build" / "extracted")
+    jobs = []
+    for bar in sorted(set(KIT_BARS.values())):
+        dut = study.DUTS[bar]
+        parts = [study.schematic(cell) for cell in dut.parts]
+        jobs.append((bar, dut, parts + [inverter]))
+    for candidate in candidates:
+        text = study.cdl_to_spice(candidate.cdl(candidate.label))
+        jobs.append((candidate.name, candidate.dut(), [text, inverter]))
+
+    def attempt(job):
+        name, dut, netlists = job
+        try:
+            return name, run_one(dut, corner, build, netlists, ngspice)
+        except (study.StudyError, kit.KitError, OSError) as error:
+            return name, {"error": str(error)}
+
+    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+        return dict(pool.map(attempt, jobs))
+
+
+# ------------------------------------------------------------------------------
+# Candidate list
+# ------------------------------------------------------------------------------
+
+# NMOS and PMOS widths in um
+LEVELS = {
+    "a": (0.15, 0.15),
+    "b": (0.15, 0.30),
+    "c": (0.30, 0.30),
+    "d": (0.30, 0.42),
+    "e": (0.42, 0.64),
+    "f": (0.55, 0.84),
+    "g": (0.74, 1.12),
+}
+
+HYBRID_GROUPS = ("inv", "xnor", "h", "sum", "carry")
+
+
+def hybrid_candidates():
+    found = []
+    for circuit in ("hyb22", "hyb24", "hyb24b"):
+        for base in "abcd":
+            for out in "ef":
+                for raised in ("", "inv", "h", "carry"):
+                    sizes = {group: LEVELS[base] for group in HYBRID_GROUPS}
+                    sizes["out"] = LEVELS[out]
+                    if raised:
+                        sizes[raised] = LEVELS["e"]
+                    name = f"{circuit}-{base}{out}" + (f"-{raised}" if raised else "")
+                    found.append(Candidate(name, circuit, tuple(sizes.items())))
+    for circuit in ("hyb26", "hyb26h"):
+        for base in "abcd":
+            for out in "ef":
+                sizes = {group: LEVELS[base] for group in HYBRID_GROUPS}
+                sizes["out"] = LEVELS[out]
+                found.append(Candidate(f"{circuit}-{base}{out}", circuit, tuple(sizes.items())))
+    return found
+
+
+def mirror_candidates():
+    return [Candidate(f"mirror28-{carry}{total}{out}", "mirror28",
+                      (("carry", LEVELS[carry]), ("sum", LEVELS[total]), ("out", LEVELS[out])))
+            for carry in "bdef" for total in "abcd" for out in "ef"]
+
+
+def half_candidates():
+    found = []
+    for circuit, invs, xnors, outs in (("ha14h", "ade", "adf", "efg"), ("ha16h", "ae", "af", "ef")):
+        for inv in invs:
+            for xnor_level in xnors:
+                for out in outs:
+                    found.append(Candidate(f"{circuit}-{inv}{xnor_level}{out}", circuit,
+                                           (("inv", LEVELS[inv]), ("xnor", LEVELS[xnor_level]),
+                                            ("out", LEVELS[out]))))
+    for circuit, gates, outs in (("ha14s", "acef", "efg"), ("ha16s", "bdef", "defg")):
+        for gate in gates:
+            for out in outs:
+                found.append(Candidate(f"{circuit}-{gate}{out}", circuit,
+                                       (("gate", LEVELS[gate]), ("out", LEVELS[out]))))
+    return found
+
+
+def candidates():
+    return hybrid_candidates() + mirror_candidates() + half_candidates()
+
+
+def by_name(name):
+    for candidate in candidates():
+        if candidate.name == name:
+            return candidate
+    raise KeyError(f"no candidate '{name}'")
+
+
+# restoring outputs: every output is driven from the supplies, not through a gate
+PASS_THROUGH = {"hyb22": ("CO",)}
+
+
+# ------------------------------------------------------------------------------
+# Choice
+# ------------------------------------------------------------------------------
+
+def choose(results, candidate_list):
+    """{target: name} of the least-energy candidate no slower than its kit bar on each output."""
+    chosen = {}
+    for target, bar in KIT_BARS.items():
+        if "error" in results.get(bar, {"error": "not run"}):
+            raise study.StudyError(f"the kit bar {bar} has no figures, so nothing can be chosen")
+        limits = {output: value[0] for output, value in results[bar]["worst_ps"].items()}
+        fitting = []
+        for candidate in candidate_list:
+            figures = results.get(candidate.name)
+            if candidate.target != target or figures is None or "error" in figures:
+                continue
+            if all(figures["worst_ps"][output][0] <= limit for output, limit in limits.items()):
+                fitting.append((figures["energy_fj"]["total"], candidate.name))
+        chosen[target] = min(fitting)[1] if fitting else None
+    return chosen
+
+
+# ------------------------------------------------------------------------------
+# Schematics and reports
+# ------------------------------------------------------------------------------
+
+# the search's choice at tt, committed as the cells' schematics
+CHOSEN = {}
+
+TITLES = {
+    "sprat_fa_hyb_1": "hybrid full adder",
+    "sprat_fa_mirror_1": "28T mirror full adder",
+    "sprat_ha_1": "half adder",
+}
+
+
+def cdl_file(name, cell):
+    candidate = by_name(name)
+    if candidate.target != cell:
+        raise KeyError(f"candidate '{name}' is not a candidate for {cell}")
+    rule = "* " + "-" * 78
+    return "\n".join([rule, f"* {cell}.cdl: {TITLES[cell]}, sized by the adder study", rule,
+                      f"* written by python -m sprat.sizing --cdl {name} {cell}",
+                      f"* ({candidate.netlist().transistors()} transistors, candidate {name})",
+                      candidate.cdl(cell)])
+
+
+def candidate_rows(results, candidate_list, chosen):
+    picked = set(chosen.values())
+    rows = [["candidate", "cell", "T", "total fJ", "own fJ", "drivers fJ", "worst S ps", "worst CO ps",
+             "glitches S, CO", ""]]
+    for name in sorted(KIT_BARS.values()):
+        rows.append(_row(name, study.DUTS[name].cell, "", results.get(name), ""))
+    for candidate in candidate_list:
+        mark = "chosen" if candidate.name in picked else ""
+        rows.append(_row(candidate.name, candidate.target, str(candidate.netlist().transistors()),
+                         results.get(candidate.name), mark))
+    return rows
+
+
+def _row(name, cell, count, figures, mark):
+    if figures is None or "error" in figures:
+        reason = "not run" if figures is None else figures["error"].splitlines()[0][:60]
+        return [name, cell, count, "-", "-", "-", "-", "-", "-", reason]
+    energy = figures["energy_fj"]
+    return [name, cell, count, f"{energy['total']:.0f}", f"{energy['cell']:.0f}",
+            f"{energy['drivers']:.0f}", f"{figures['worst_ps']['S'][0]:.0f}",
+            f"{figures['worst_ps']['CO'][0]:.0f}",
+            f"{figures['glitches']['S']}, {figures['glitches']['CO']}", mark]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sprat.sizing")
+    parser.add_argument("--corner", default="tt", choices=sorted(study.CORNERS))
+    parser.add_argument("--only", action="append", metavar="CANDIDATE",
+                        help="run only this candidate (and the kit bars); may be repeated")
+    parser.add_argument("--cdl", nargs=2, metavar=("CANDIDATE", "CELL"),
+                        help="print the schematic of a candidate as the given cell, and stop")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--ngspice", default=os.environ.get("SPRAT_NGSPICE", "ngspice"))
+    args = parser.parse_args(argv)
+
+    try:
+        if args.cdl:
+            print(cdl_file(*args.cdl), end="")
+            return 0
+        candidate_list = [by_name(name) for name in args.only] if args.only else candidates()
+        study.find_ngspice(args.ngspice)
+        study.extract(["sg13g2_inv_1"])
+        results = run_candidates(candidate_list, args.corner, BUILD, args.workers, args.ngspice)
+        chosen = choose(results, candidate_list)
+    except (study.StudyError, kit.KitError, KeyError) as error:
+        print(f"sizing: {error.args[0]}", file=sys.stderr)
+        return 1
+
+    print(study.text_table(candidate_rows(results, candidate_list, chosen)))
+    print()
+    for target, name in chosen.items():
+        committed = CHOSEN.get(target)
+        note = "" if name == committed else f" (committed schematic: {committed})"
+        print(f"{target}: {name or 'no candidate meets the kit delay'}{note}")
+    out = BUILD / args.corner / "results.json"
+    out.write_text(json.dumps({"chosen": chosen, "results": results}, indent=1) + "\n")
+    failed = [name for name, figures in results.items() if "error" in figures]
+    for name in failed:
+        print(f"sizing: {name}: {results[name]['error']}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------------------
+# test_sizing.py: candidate list, choice and committed schematics
+# ------------------------------------------------------------------------------
+import re
+
+import pytest
+
+from sprat import sizing, study
+
+
+def test_candidate_names_are_unique():
+    names = [candidate.name for candidate in sizing.candidates()]
+    assert len(names) == len(set(names))
+
+
+@pytest.mark.parametrize("circuit, count", [
+    ("hyb22", 22), ("hyb24", 24), ("hyb24b", 24), ("hyb26", 26), ("hyb26h", 26), ("mirror28", 28),
+    ("ha14h", 14), ("ha16h", 16), ("ha14s", 14), ("ha16s", 16),
+])
+def test_transistor_counts(circuit, count):
+    found = [candidate for candidate in sizing.candidates() if candidate.circuit == circuit]
+    assert found
+    assert all(candidate.netlist().transistors() == count for candidate in found)
+
+
+def test_widths_are_on_the_grid_and_legal():
+    for candidate in sizing.candidates():
+        for line in candidate.netlist().lines:
+            match = re.search(r" w=([\d.]+)u ", line)
+            if match:
+                width = float(match.group(1))
+                assert width >= 0.15
+                assert abs(width * 200 - round(width * 200)) < 1e-9
+
+
+def test_unknown_candidate_fails():
+    with pytest.raises(KeyError, match="no candidate 'nosuch'"):
+        sizing.by_name("nosuch")
+
+
+def test_candidate_for_another_cell_fails():
+    with pytest.raises(KeyError, match="not a candidate for sprat_ha_1"):
+        sizing.cdl_file(sizing.mirror_candidates()[0].name, "sprat_ha_1")
+
+
+# ------------------------------------------------------------------------------
+# Choice
+# ------------------------------------------------------------------------------
+
+def figures(total, s, co):
+    return {"energy_fj": {"total": total}, "worst_ps": {"S": [s, "000", "001"], "CO": [co, "000", "011"]}}
+
+
+PAIR = [sizing.Candidate("hyb24-x", "hyb24", ()), sizing.Candidate("hyb24-y", "hyb24", ())]
+BARS = {"kit": figures(3000, 280.0, 280.0), "kitha": figures(1800, 136.0, 125.0)}
+
+
+def test_least_energy_in_both_orders():
+    results = dict(BARS, **{"hyb24-x": figures(1500, 270, 270), "hyb24-y": figures(1400, 275, 275)})
+    assert sizing.choose(results, PAIR)["sprat_fa_hyb_1"] == "hyb24-y"
+    assert sizing.choose(results, PAIR[::-1])["sprat_fa_hyb_1"] == "hyb24-y"
+    results = dict(BARS, **{"hyb24-x": figures(1400, 270, 270), "hyb24-y": figures(1500, 275, 275)})
+    assert sizing.choose(results, PAIR)["sprat_fa_hyb_1"] == "hyb24-x"
+    assert sizing.choose(results, PAIR[::-1])["sprat_fa_hyb_1"] == "hyb24-x"
+
+
+@pytest.mark.parametrize("s, co", [(280.01, 270), (270, 280.01)])
+def test_just_past_the_kit_delay_is_refused(s, co):
+    results = dict(BARS, **{"hyb24-x": figures(1500, 270, 270), "hyb24-y": figures(1400, s, co)})
+    assert sizing.choose(results, PAIR)["sprat_fa_hyb_1"] == "hyb24-x"
+
+
+def test_equal_to_the_kit_delay_is_taken():
+    results = dict(BARS, **{"hyb24-x": figures(1500, 270, 270), "hyb24-y": figures(1400, 280.0, 280.0)})
+    assert sizing.choose(results, PAIR)["sprat_fa_hyb_1"] == "hyb24-y"
+
+
+def test_failed_run_is_never_chosen():
+    results = dict(BARS, **{"hyb24-x": figures(1500, 270, 270), "hyb24-y": {"error": "ngspice exited 1"}})
+    assert sizing.choose(results, PAIR)["sprat_fa_hyb_1"] == "hyb24-x"
+
+
+def test_none_fitting_is_none():
+    results = dict(BARS, **{"hyb24-x": figures(1500, 290, 270), "hyb24-y": figures(1400, 300, 270)})
+    assert sizing.choose(results, PAIR)["sprat_fa_hyb_1"] is None
+
+
+def test_missing_kit_bar_fails():
+    results = {"kitha": BARS["kitha"], "hyb24-x": figures(1500, 270, 270)}
+    with pytest.raises(study.StudyError, match="kit bar kit"):
+        sizing.choose(results, PAIR)
+
+
+# ------------------------------------------------------------------------------
+# Committed schematics
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", sorted(sizing.TITLES))
+def test_committed_schematic_is_the_chosen_candidate(cell):
+    path = study.ROOT / "cells" / cell / f"{cell}.cdl"
+    assert path.read_text() == sizing.cdl_file(sizing.CHOSEN[cell], cell)

@@ -388,7 +388,11 @@ def choose(results, candidate_list):
 # ------------------------------------------------------------------------------
 
 # the search's choice at tt, committed as the cells' schematics
-CHOSEN = {}
+CHOSEN = {
+    "sprat_fa_hyb_1":    "hyb22-ae",
+    "sprat_fa_mirror_1": "mirror28-bae",
+    "sprat_ha_1":        "ha16s-ff",
+}
 
 TITLES = {
     "sprat_fa_hyb_1": "hybrid full adder",
@@ -412,7 +416,7 @@ def candidate_rows(results, candidate_list, chosen):
     picked = set(chosen.values())
     rows = [["candidate", "cell", "T", "total fJ", "own fJ", "drivers fJ", "worst S ps", "worst CO ps",
              "glitches S, CO", ""]]
-    for name in sorted(KIT_BARS.values()):
+    for name in sorted(set(KIT_BARS.values())):
         rows.append(_row(name, study.DUTS[name].cell, "", results.get(name), ""))
     for candidate in candidate_list:
         mark = "chosen" if candidate.name in picked else ""
@@ -439,6 +443,8 @@ def main(argv=None):
                         help="run only this candidate (and the kit bars); may be repeated")
     parser.add_argument("--cdl", nargs=2, metavar=("CANDIDATE", "CELL"),
                         help="print the schematic of a candidate as the given cell, and stop")
+    parser.add_argument("--report", action="store_true",
+                        help="print the candidate table of the last search as reStructuredText, and stop")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--ngspice", default=os.environ.get("SPRAT_NGSPICE", "ngspice"))
     args = parser.parse_args(argv)
@@ -448,6 +454,14 @@ def main(argv=None):
             print(cdl_file(*args.cdl), end="")
             return 0
         candidate_list = [by_name(name) for name in args.only] if args.only else candidates()
+        if args.report:
+            path = BUILD / args.corner / "results.json"
+            try:
+                saved = json.loads(path.read_text())
+            except (OSError, ValueError) as error:
+                raise study.StudyError(f"cannot read {path}: {error}") from None
+            print(study.simple_table(candidate_rows(saved["results"], candidate_list, saved["chosen"])))
+            return 0
         study.find_ngspice(args.ngspice)
         study.extract(["sg13g2_inv_1"])
         results = run_candidates(candidate_list, args.corner, BUILD, args.workers, args.ngspice)

@@ -738,7 +738,7 @@ def extract(cells, config="signoff/sprat.toml"):
 def matrix_table(cell, output, inputs):
     vectors = [_bits(vector_bits(value, inputs)) for value in range(2 ** inputs)]
     delays = cell["delays_ps"][output]
-    rows = [["from \\ to"] + vectors]
+    rows = [["from"] + vectors]
     for before in vectors:
         row = [before]
         for after in vectors:
@@ -766,10 +766,37 @@ def text_table(rows):
                      for row in rows)
 
 
+def simple_table(rows):
+    """reStructuredText simple table; the first row is the header."""
+    widths = [max(len(row[column]) or 1 for row in rows) for column in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    body = ["  ".join(word.ljust(width) for word, width in zip(row, widths)).rstrip() for row in rows]
+    if any(not row[0] for row in rows):
+        raise StudyError("a simple table needs a word in its first column")
+    return "\n".join([rule, body[0], rule, *body[1:], rule])
+
+
+def report(results):
+    """Summary tables and delay matrices of a results.json, as reStructuredText."""
+    parts = []
+    for name, group in results.items():
+        parts += [f"{name}", "", simple_table(summary_rows(group)), ""]
+        parts += [f"{ratio} = {value:.4f}" for ratio, value in group["ratios"].items()] + [""]
+        for cell in group["cells"].values():
+            inputs = len(next(iter(next(iter(cell["delays_ps"].values())))).split(">")[0])
+            for output in cell["delays_ps"]:
+                parts += [f"{cell['cell']} {output} (ps)", "",
+                          simple_table(matrix_table(cell, output, inputs)), ""]
+            charges = ", ".join(f"{pin} {value:.1f}" for pin, value in cell["charge_fc"].items())
+            parts += [f"{cell['cell']} charge a pin (fC): {charges}", ""]
+    return "\n".join(parts)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sprat.study")
-    parser.add_argument("command", nargs="?", default="run", choices=["run", "post"],
-                        help="run: simulate the groups; post: figures of a sign-off run in $SIGNOFF_DIR")
+    parser.add_argument("command", nargs="?", default="run", choices=["run", "post", "report"],
+                        help="run: simulate the groups; post: figures of a sign-off run in $SIGNOFF_DIR; "
+                             "report: tables of the last run")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--group", action="append", choices=sorted(GROUPS))
     parser.add_argument("--mode", default="extracted", choices=["extracted", "schematic"],
@@ -785,6 +812,15 @@ def main(argv=None):
             return 0
         if args.command == "post":
             return post()
+        if args.command == "report":
+            build = BUILD if args.mode == "extracted" else BUILD / args.mode
+            path = build / args.corner / "results.json"
+            try:
+                results = json.loads(path.read_text())
+            except (OSError, ValueError) as error:
+                raise StudyError(f"cannot read {path}: {error}") from None
+            print(report(results))
+            return 0
         return run(args)
     except (StudyError, kit.KitError) as error:
         print(f"study: {error}", file=sys.stderr)
@@ -811,9 +847,12 @@ def run(args):
     wanted = {cell for group in groups for cell in cells_needed(group)}
     extract(sorted(cell for cell in wanted if cell.startswith("sg13g2_") or cell in CELLS))
 
+    build = BUILD if args.mode == "extracted" else BUILD / args.mode
+
     def attempt(group):
         try:
-            return group, run_group(group, args.corner, args.mode, built=CELLS, ngspice=args.ngspice), None
+            return group, run_group(group, args.corner, args.mode, build=build, built=CELLS,
+                                    ngspice=args.ngspice), None
         except (StudyError, kit.KitError, OSError) as error:
             return group, None, str(error)
 
@@ -833,7 +872,7 @@ def run(args):
         print()
     if any(error for _, _, error in outcomes):
         return 1
-    out = BUILD / args.corner / "results.json"
+    out = build / args.corner / "results.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(report, indent=1) + "\n")
     return 0

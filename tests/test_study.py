@@ -524,3 +524,15 @@ def test_power_and_pdp_from_figures(tmp_path):
 def test_label_that_is_no_vector_name_fails():
     with pytest.raises(study.StudyError, match="label 'hyb-1'"):
         study.Dut("hyb-1", "sprat_fa_hyb_1", study.ADDER_PORTS, ("A", "B", "CI"), study.FULL)
+
+
+def test_simple_table():
+    table = study.simple_table([["cell", "fJ"], ["sprat_fa_hyb_1", "1257"], ["kit", ""]])
+    lines = table.splitlines()
+    assert lines[0] == lines[2] == lines[-1] == "==============  ===="
+    assert lines[3] == "sprat_fa_hyb_1  1257"
+
+
+def test_simple_table_without_first_word_fails():
+    with pytest.raises(study.StudyError, match="first column"):
+        study.simple_table([["cell", "fJ"], ["", "1257"]])

@@ -15,13 +15,16 @@ The library is built and tested with two commands.
 
 | Command | Result |
 |---------|--------|
-| `make` | device cells, layouts (`build/gds`), LEF (`build/lef`) and Liberty (`build/lib`) |
+| `make` | device cells, layouts (`build/gds`), LEF (`build/lef`), Liberty (`build/lib`) and the study at tt (`build/study`) |
 | `make test` | the unit tests, then `signoff run signoff/sprat.toml` |
 
 `make update-views` copies the built LEF and Liberty over the committed copies
 in `lef/` and `lib/`, and sign-off compares the two. `make template`
 regenerates `tech/template.csv` from the kit. `make review` runs the review
-benches in `benches/review`.
+benches in `benches/review`. `make study CORNER=ss` runs the adder study at
+the slow corner, `make sizing` runs the search that sized the adders (it takes
+about 40 minutes on 8 cores and is not part of CI), and `make deck` writes the
+study's sign-off deck again.
 
 ## 2. Cells
 
@@ -58,6 +61,7 @@ The tools below are used where the machine has them.
 | KLayout 0.30 (Python module `klayout`) | placement, wiring, LEF writing, checks |
 | ngspice 45 | review benches, and sign-off's simulations |
 | netgen | LVS inside sign-off |
+| Yosys 0.69 | the kit composite adder of the study, in a unit test |
 | OpenROAD | the routed block, once it is built |
 | Python 3.11 with pytest | build scripts and unit tests |
 

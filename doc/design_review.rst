@@ -58,8 +58,9 @@ The findings below were raised against the plan before any design work.
      - Characterise as sign-off defines; where its comparison cannot serve, a
        'tool:' row says what was seen and the study's driver-side figures
        stand in.
-     - Not built: ``plan:view:liberty_tables``, ``plan:bench:adder_study``.
-       Both cells built so far have pass-through outputs.
+     - The study bench reports the drivers' energy and charge into every pin
+       (``doc/study.rst``, section 4), which stand in at pass-through pins.
+       The Liberty tables are not built (``plan:view:liberty_tables``).
    * - DR-5
      - Eight pass-gate carry stages miss the 5 ns window at ss.
      - medium
@@ -89,7 +90,8 @@ The findings below were raised against the plan before any design work.
      - low
      - Each complement is made by one sg13g2_inv_1 from the true driver and
        counted as the cell's energy.
-     - Not built: ``plan:bench:adder_study``.
+     - The study bench is built, but makes no complements yet; they come with
+       the first dual-rail cell (``plan:bench:study_dual_rail``).
 
 2. Second review of the plan
 ============================

@@ -37,6 +37,11 @@ signoff/sprat.toml` at commit b05dc25.
 | sprat_mux2_tg_1 | Y = S ? D1 : D0 | 6 | 5 | 18.14 | sg13g2_mux2_1, 18.1 um2 |
 | sprat_xnor2_hyb_1 | Y = A xnor B | 8 | 7 | 25.40 | sg13g2_xnor2_1, 14.5 um2 |
 
+The three central adders, sprat_fa_hyb_1 (22 transistors), sprat_fa_mirror_1
+(28) and sprat_ha_1 (16), have sized schematics so far, and no layout. Their
+sizes come from the search of the adder study (`doc/study.rst`), which also
+compares every cell with the kit cells it replaces.
+
 The cells and checks of the plan that are not built yet are rows of
 `signoff/pending`, which CI prints.
 

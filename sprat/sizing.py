@@ -53,8 +53,8 @@ class Netlist:
         return self.count["n"] + self.count["p"]
 
 
-def hybrid(sizes, carry="A_N", buffered_a=False, buffered_h=False, restoring_carry=True):
-    """Hybrid adder: H = A xnor B from a TG mux, TG sum and carry muxes."""
+def hybrid_xnor(sizes, buffered_a, title):
+    """Input inverters and H = B ? A : A_N, with A taken from A_P when buffered."""
     net = Netlist()
     net.comment("input inverters")
     net.inverter("A_N", "A", sizes["inv"])
@@ -63,9 +63,15 @@ def hybrid(sizes, carry="A_N", buffered_a=False, buffered_h=False, restoring_car
     if buffered_a:
         net.inverter("A_P", "A_N", sizes["inv"])
         data_a = "A_P"
-    net.comment("H = B ? A : A_N")
+    net.comment(title)
     net.gate("H", data_a, "B", "B_N", sizes["xnor"])
     net.gate("H", "A_N", "B_N", "B", sizes["xnor"])
+    return net
+
+
+def hybrid(sizes, carry="A_N", buffered_a=False, buffered_h=False, restoring_carry=True):
+    """Hybrid adder: H = A xnor B from a TG mux, TG sum and carry muxes."""
+    net = hybrid_xnor(sizes, buffered_a, "H = B ? A : A_N")
     net.inverter("H_N", "H", sizes["h"])
     select, select_n = "H", "H_N"
     if buffered_h:
@@ -127,17 +133,7 @@ def mirror(sizes):
 
 def half_hybrid(sizes, buffered_a=False):
     """Half adder on the hybrid XNOR: S from H, CO = NOR(A_N, B_N)."""
-    net = Netlist()
-    net.comment("input inverters")
-    net.inverter("A_N", "A", sizes["inv"])
-    net.inverter("B_N", "B", sizes["inv"])
-    data_a = "A"
-    if buffered_a:
-        net.inverter("A_P", "A_N", sizes["inv"])
-        data_a = "A_P"
-    net.comment("H = B ? A : A_N, and the S inverter")
-    net.gate("H", data_a, "B", "B_N", sizes["xnor"])
-    net.gate("H", "A_N", "B_N", "B", sizes["xnor"])
+    net = hybrid_xnor(sizes, buffered_a, "H = B ? A : A_N, and the S inverter")
     net.inverter("S", "H", sizes["out"])
     net.comment("CO = NOR(A_N, B_N)")
     wn, wp = sizes["out"]

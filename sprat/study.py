@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from sprat import kit
+from sprat import kit, review
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "study"
@@ -456,9 +456,6 @@ def cells_needed(group):
 # Runs
 # ------------------------------------------------------------------------------
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(\S+)")
-
-
 def header(corner):
     if corner not in CORNERS:
         raise StudyError(f"unknown corner '{corner}'")
@@ -470,25 +467,11 @@ def header(corner):
 
 
 def parse_figures(output, expected, label="ngspice"):
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in expected:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise StudyError(f"{label}: figure '{name}' printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise StudyError(f"{label}: figure '{name}' is not a number: '{text}'") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{label}: figure '{name}' is {text}")
-        found[name] = value
-    missing = [name for name in expected if name not in found]
-    if missing:
-        raise StudyError(f"{label}: missing figures: {', '.join(missing)}")
-    return {name: found[name] for name in expected}
+    """Printed name = number figures; a missing, repeated or garbled one fails."""
+    try:
+        return review.parse_figures(output, expected, label)
+    except review.ReviewError as error:
+        raise StudyError(str(error)) from None
 
 
 def find_ngspice(ngspice="ngspice"):

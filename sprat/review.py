@@ -95,6 +95,20 @@ def find_ngspice(ngspice):
     return binary
 
 
+def run_ngspice(binary, deck_name, folder, label):
+    """Runs one deck in batch in its folder, keeps both logs, and returns standard output."""
+    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(
+        [binary, "-b", deck_name], cwd=folder, env=env, capture_output=True, text=True
+    )
+    (folder / "stdout.log").write_text(result.stdout)
+    (folder / "stderr.log").write_text(result.stderr)
+    if result.returncode != 0:
+        tail = "\n".join(result.stderr.strip().splitlines()[-5:])
+        raise ReviewError(f"{label}: ngspice exited {result.returncode} in {folder}\n{tail}")
+    return result.stdout
+
+
 def run_case(case, corner, build=BUILD, decks=DECKS, ngspice="ngspice", spiceinit=None):
     label = f"{case} {corner}"
     binary = find_ngspice(ngspice)
@@ -116,19 +130,9 @@ def run_case(case, corner, build=BUILD, decks=DECKS, ngspice="ngspice", spiceini
         if (decks / name).is_file():
             shutil.copy(decks / name, folder / name)
 
-    # simulation
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        [binary, "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True
-    )
-    (folder / "stdout.log").write_text(result.stdout)
-    (folder / "stderr.log").write_text(result.stderr)
-    if result.returncode != 0:
-        tail = "\n".join(result.stderr.strip().splitlines()[-5:])
-        raise ReviewError(f"{label}: ngspice exited {result.returncode} in {folder}\n{tail}")
-
+    output = run_ngspice(binary, deck.name, folder, label)
     try:
-        return parse_figures(result.stdout, expected_figures(deck_text), label)
+        return parse_figures(output, expected_figures(deck_text), label)
     except ReviewError as error:
         raise ReviewError(f"{error}\n  see {folder / 'stderr.log'}") from None
 

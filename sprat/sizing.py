@@ -49,6 +49,13 @@ class Netlist:
         self.mos("n", output, on_high, data, size[0])
         self.mos("p", output, on_low, data, size[1])
 
+    def nand(self, output, stack, size):
+        """NAND of A and B, its NMOS stack at twice the level's width through node stack."""
+        self.mos("n", stack, "A", "VSS", 2 * size[0])
+        self.mos("n", output, "B", stack, 2 * size[0])
+        self.mos("p", output, "A", "VDD", size[1])
+        self.mos("p", output, "B", "VDD", size[1])
+
     def transistors(self):
         return self.count["n"] + self.count["p"]
 
@@ -149,10 +156,7 @@ def half_static(sizes):
     net = Netlist()
     wn, wp = sizes["gate"]
     net.comment("CO_N = NAND(A, B)")
-    net.mos("n", "N1", "A", "VSS", 2 * wn)
-    net.mos("n", "CO_N", "B", "N1", 2 * wn)
-    net.mos("p", "CO_N", "A", "VDD", wp)
-    net.mos("p", "CO_N", "B", "VDD", wp)
+    net.nand("CO_N", "N1", sizes["gate"])
     net.comment("S_N = !((A + B) & CO_N)")
     net.mos("n", "N2", "A", "VSS", 2 * wn)
     net.mos("n", "N2", "B", "VSS", 2 * wn)
@@ -184,11 +188,7 @@ def half_kit_style(sizes):
     net.mos("p", "P2", "B", "VDD", 2 * wp)
     net.mos("p", "S", "N1", "P2", 2 * wp)
     net.comment("CO_N = NAND(A, B), and the CO inverter")
-    wn, wp = sizes["gate"]
-    net.mos("n", "N3", "A", "VSS", 2 * wn)
-    net.mos("n", "CO_N", "B", "N3", 2 * wn)
-    net.mos("p", "CO_N", "A", "VDD", wp)
-    net.mos("p", "CO_N", "B", "VDD", wp)
+    net.nand("CO_N", "N3", sizes["gate"])
     net.inverter("CO", "CO_N", sizes["out"])
     return net
 
@@ -351,10 +351,6 @@ def by_name(name):
         if candidate.name == name:
             return candidate
     raise KeyError(f"no candidate '{name}'")
-
-
-# restoring outputs: every output is driven from the supplies, not through a gate
-PASS_THROUGH = {"hyb22": ("CO",)}
 
 
 # ------------------------------------------------------------------------------

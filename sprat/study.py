@@ -131,11 +131,6 @@ class Timeline:
     def end(self, index):
         return self.starts[index + 1] if index + 1 < len(self.starts) else self.stop
 
-    def pairs(self):
-        """(index, from vector, to vector) of each ordered pair of the Euler circuit."""
-        return [(index, self.vectors[index - 1], self.vectors[index])
-                for index in range(self.euler_first + 1, len(self.vectors))]
-
     def pwl(self, column):
         points = [(0.0, self.vectors[0][column])]
         for index in range(1, len(self.vectors)):
@@ -186,7 +181,6 @@ class Dut:
     ports: tuple
     inputs: tuple
     outputs: dict
-    through: tuple = ()
     parts: tuple = ()
 
     def __post_init__(self):
@@ -198,7 +192,8 @@ class Dut:
         return f"{self.label}_{pin}".lower()
 
 
-# Yosys and ABC map {CO, S} = A + B + CI onto these kit cells (benches/study/kit_adder.ys).
+# Yosys and ABC map {CO, S} = A + B + CI onto these kit cells, which a test holds
+# against a fresh mapping of benches/study/kit_adders.v.
 KIT_ADDER = """.subckt study_kit_fa A B CI S CO VDD VSS
 XP  P  A  CI VDD VSS sg13g2_xor2_1
 XG  G  A  CI VDD VSS sg13g2_and2_1
@@ -216,8 +211,8 @@ XCO CO A  B  VDD VSS sg13g2_and2_1
 ADDER_PORTS = ("A", "B", "CI", "S", "CO", "VDD", "VSS")
 
 
-def adder(label, cell, through=()):
-    return Dut(label, cell, ADDER_PORTS, ("A", "B", "CI"), FULL, through)
+def adder(label, cell):
+    return Dut(label, cell, ADDER_PORTS, ("A", "B", "CI"), FULL)
 
 
 DUTS = {
@@ -229,13 +224,13 @@ DUTS = {
     "kitha":  Dut("kitha", "study_kit_ha", ("A", "B", "S", "CO", "VDD", "VSS"), ("A", "B"), HALF,
                   parts=("sg13g2_xor2_1", "sg13g2_and2_1")),
     "xnor":   Dut("xnor", "sprat_xnor2_hyb_1", ("A", "B", "Y", "VDD", "VSS"), ("A", "B"),
-                  {"Y": xnor}, through=("A",)),
+                  {"Y": xnor}),
     "kitxnor": Dut("kitxnor", "sg13g2_xnor2_1", ("Y", "A", "B", "VDD", "VSS"), ("A", "B"),
                    {"Y": xnor}),
     "kitxor": Dut("kitxor", "sg13g2_xor2_1", ("X", "A", "B", "VDD", "VSS"), ("A", "B"),
                   {"X": lambda bits: bits[0] ^ bits[1]}),
     "mux":    Dut("mux", "sprat_mux2_tg_1", ("D0", "D1", "S", "Y", "VDD", "VSS"), ("D0", "D1", "S"),
-                  {"Y": mux}, through=("D0", "D1")),
+                  {"Y": mux}),
     "kitmux": Dut("kitmux", "sg13g2_mux2_1", ("X", "A0", "A1", "S", "VDD", "VSS"), ("A0", "A1", "S"),
                   {"X": mux}),
 }
@@ -475,10 +470,10 @@ def parse_figures(output, expected, label="ngspice"):
 
 
 def find_ngspice(ngspice="ngspice"):
-    binary = shutil.which(ngspice)
-    if binary is None:
-        raise StudyError(f"ngspice not found: '{ngspice}' is not an executable on PATH")
-    return binary
+    try:
+        return review.find_ngspice(ngspice)
+    except review.ReviewError as error:
+        raise StudyError(str(error)) from None
 
 
 def simulate(deck, netlists, corner, folder, ngspice="ngspice"):
@@ -492,15 +487,10 @@ def simulate(deck, netlists, corner, folder, ngspice="ngspice"):
     (folder / "cells.spice").write_text("\n\n".join(netlists) + "\n")
     title, _, body = deck.partition("\n")
     (folder / "run.sp").write_text(f"{title}\n{header(corner)}{body}")
-
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run([binary, "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    (folder / "stdout.log").write_text(result.stdout)
-    (folder / "stderr.log").write_text(result.stderr)
-    if result.returncode != 0:
-        tail = "\n".join(result.stderr.strip().splitlines()[-5:])
-        raise StudyError(f"ngspice exited {result.returncode} in {folder}\n{tail}")
-    return result.stdout
+    try:
+        return review.run_ngspice(binary, "run.sp", folder, folder.name)
+    except review.ReviewError as error:
+        raise StudyError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -540,7 +530,7 @@ def read_waves(path, nodes):
 
 
 def crossings(times, values, threshold, start, end):
-    """Times at which values cross threshold in [start, end), with the sense (1 rising)."""
+    """Times at which values cross threshold in [start, end)."""
     found = []
     for index in range(len(times) - 1):
         before, after = values[index], values[index + 1]
@@ -548,7 +538,7 @@ def crossings(times, values, threshold, start, end):
             continue
         time = times[index] + (threshold - before) * (times[index + 1] - times[index]) / (after - before)
         if start <= time < end:
-            found.append((time, int(after >= threshold)))
+            found.append(time)
     return found
 
 
@@ -615,11 +605,11 @@ def analyse(dut, waves, vdd, line):
                     if len(edges_in) != 1:
                         raise StudyError(f"{dut.cell}: pin {pin} crosses {len(edges_in)} times "
                                          f"in vector {index}")
-                    moved.append(edges_in[0][0])
-            if edges[-1][0] > end - margin:
+                    moved.append(edges_in[0])
+            if edges[-1] > end - margin:
                 raise StudyError(f"{dut.cell}: {output} settles within {margin * 1e12:.0f} ps "
                                  f"of the end of vector {index}")
-            matrix[(_bits(before), _bits(after))] = (edges[-1][0] - max(moved)) * 1e12
+            matrix[(_bits(before), _bits(after))] = (edges[-1] - max(moved)) * 1e12
         expected_pairs = {(_bits(a), _bits(b)) for a, b in significant(function, len(dut.inputs))}
         if set(matrix) != expected_pairs:
             raise StudyError(f"{dut.cell}: {output} has {len(matrix)} delays, "
@@ -654,7 +644,6 @@ def figures(group, output, waves_path):
             "cell": dut.cell,
             "energy_fj": energy,
             "charge_fc": {pin: printed[f"{dut.label}_{pin.lower()}_fc"] for pin in dut.inputs},
-            "through": list(dut.through),
             "power_uw": power_uw,
             "worst_ps": {output: list(value) for output, value in analysis["worst"].items()},
             "pdp_fj": power_uw * worst_ps * 1e-3,
@@ -766,13 +755,17 @@ def report(results):
         parts += [f"{name}", "", simple_table(summary_rows(group)), ""]
         parts += [f"{ratio} = {value:.4f}" for ratio, value in group["ratios"].items()] + [""]
         for cell in group["cells"].values():
-            inputs = len(next(iter(next(iter(cell["delays_ps"].values())))).split(">")[0])
+            inputs = len(cell["charge_fc"])
             for output in cell["delays_ps"]:
                 parts += [f"{cell['cell']} {output} (ps)", "",
                           simple_table(matrix_table(cell, output, inputs)), ""]
             charges = ", ".join(f"{pin} {value:.1f}" for pin, value in cell["charge_fc"].items())
             parts += [f"{cell['cell']} charge a pin (fC): {charges}", ""]
     return "\n".join(parts)
+
+
+def build_folder(mode):
+    return BUILD if mode == "extracted" else BUILD / mode
 
 
 def main(argv=None):
@@ -796,8 +789,7 @@ def main(argv=None):
         if args.command == "post":
             return post()
         if args.command == "report":
-            build = BUILD if args.mode == "extracted" else BUILD / args.mode
-            path = build / args.corner / "results.json"
+            path = build_folder(args.mode) / args.corner / "results.json"
             try:
                 results = json.loads(path.read_text())
             except (OSError, ValueError) as error:
@@ -830,7 +822,7 @@ def run(args):
     wanted = {cell for group in groups for cell in cells_needed(group)}
     extract(sorted(cell for cell in wanted if cell.startswith("sg13g2_") or cell in CELLS))
 
-    build = BUILD if args.mode == "extracted" else BUILD / args.mode
+    build = build_folder(args.mode)
 
     def attempt(group):
         try:
@@ -842,12 +834,12 @@ def run(args):
     with ThreadPoolExecutor(max_workers=max(1, min(len(groups), os.cpu_count() or 1))) as pool:
         outcomes = list(pool.map(attempt, groups))
 
-    report = {}
+    collected = {}
     for group, results, error in outcomes:
         if error:
             print(f"study: {error}", file=sys.stderr)
             continue
-        report[group.name] = results
+        collected[group.name] = results
         print(f"== {group.name} ({args.corner}, {args.mode}): {group.title}")
         print(text_table(summary_rows(results)))
         for name, value in results["ratios"].items():
@@ -857,7 +849,7 @@ def run(args):
         return 1
     out = build / args.corner / "results.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(report, indent=1) + "\n")
+    out.write_text(json.dumps(collected, indent=1) + "\n")
     return 0
 
 

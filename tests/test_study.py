@@ -69,7 +69,7 @@ def test_timeline_edges():
     assert line.starts[1] == study.SETTLE_NS
     assert line.power_end - line.power_start == 180
     assert line.vectors[line.euler_first] == (0, 0, 0)
-    assert len(line.pairs()) == 56
+    assert len(line.vectors) - line.euler_first - 1 == 56
     assert line.stop == pytest.approx(study.SETTLE_NS + 180 + 57 * 2.5)
 
 

@@ -6,9 +6,10 @@ import importlib
 import sys
 from pathlib import Path
 
-from sprat import devices, kit, layout
+from sprat import cdl, devices, kit, layout, records, strip
 
-CELLS = ["sprat_mux2_tg_1", "sprat_xnor2_hyb_1"]
+RECIPES = Path(__file__).parent / "cells"
+CELLS = [name for name in records.names() if (RECIPES / f"{name}.py").is_file()]
 BUILD = Path("build")
 
 
@@ -20,11 +21,12 @@ def recipe(name):
 
 def build_cells(names, build=BUILD):
     modules = [recipe(name) for name in names]
-    wanted = [device for module in modules for device in module.DEVICES]
-    device_gds = devices.build(wanted, build / "devices")
+    wanted = [device for module in modules for device in getattr(module, "DEVICES", [])]
+    device_gds = devices.build(wanted, build / "devices") if wanted else {}
     paths = {}
     for module in modules:
-        cell = layout.CellLayout(module.NAME, module.SITES, device_gds)
+        record = records.load(module.NAME)
+        cell = layout.CellLayout(module.NAME, record.sites, device_gds)
         module.draw(cell)
         cell.frame()
         paths[module.NAME] = cell.write(build / "gds" / f"{module.NAME}.gds")
@@ -39,7 +41,7 @@ def main(argv=None):
     try:
         for name, path in build_cells(args.cells, args.build).items():
             print(f"{name}: {path}")
-    except (devices.DeviceError, kit.KitError, KeyError) as error:
+    except (devices.DeviceError, kit.KitError, records.RecordError, cdl.CdlError, strip.StripError, KeyError) as error:
         print(f"build: {error.args[0]}", file=sys.stderr)
         return 1
     return 0

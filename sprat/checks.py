@@ -1,11 +1,16 @@
 # ------------------------------------------------------------------------------
 # checks.py: pin grid and inner-net label checks
 # ------------------------------------------------------------------------------
+import argparse
 import re
+import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
+from sprat.build import BUILD
+from sprat.devices import MODELS
 from sprat.gds import read_cell
 from sprat.layout import LAYERS
 
@@ -13,6 +18,8 @@ GRID = 0.48
 # Metal1 of the tech LEF's Via1 cells, as half extents (x, y)
 VIA1_LANDINGS = [(0.145, 0.105), (0.105, 0.145)]
 DBU = 0.001
+# relative W and L difference the schematic comparison forgives
+SIZE_TOLERANCE = 0.01
 
 
 class CheckError(RuntimeError):
@@ -83,49 +90,241 @@ def off_grid_pins(lef_path):
 
 
 # ------------------------------------------------------------------------------
-# Labels on inner gate nets
+# Labels on the schematic nets of their names
 # ------------------------------------------------------------------------------
 
-def gate_nets(cdl_text, cell, source="CDL"):
-    """Inner nets that drive a MOS gate, from a CDL subcircuit."""
+def mos_devices(cdl_text, cell, source="CDL"):
+    """(ports, [(name, drain, gate, source, bulk, model, w, l)]) of a CDL subcircuit."""
     match = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ENDS", cdl_text, re.S | re.M | re.I)
     if not match:
         raise CheckError(f"{source}: no .SUBCKT {cell}")
-    ports = set(match.group(1).split())
-    nets = set()
+    ports = match.group(1).split()
+    devices = []
     for line in match.group(2).splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if not words[0].upper().startswith("M") or len(words) < 6:
-            raise CheckError(f"{source}: unparsed line in {cell}: {line.strip()}")
-        gate = words[2]
-        if gate not in ports:
-            nets.add(gate)
-    return sorted(nets)
+        unparsed = CheckError(f"{source}: unparsed line in {cell}: {line.strip()}")
+        if not words[0].upper().startswith("M") or len(words) < 6 or words[5] not in MODELS.values():
+            raise unparsed
+        values = {}
+        for word in words[6:]:
+            key, _, value = word.partition("=")
+            if key.lower() not in ("m", "w", "l", "ng") or not value:
+                raise unparsed
+            values[key.lower()] = value
+        for key in ("m", "ng"):
+            if values.get(key, "1") != "1":
+                raise CheckError(f"{source}: {key}={values[key]} in {cell} is not supported: {line.strip()}")
+        sizes = []
+        for key in ("w", "l"):
+            size = re.fullmatch(r"(\d+(?:\.\d*)?|\.\d+)u", values.get(key, ""))
+            if not size:
+                raise unparsed
+            sizes.append(float(size.group(1)))
+        devices.append((*words[:6], *sizes))
+    return ports, devices
 
 
-def labelled_nets(gds_path, cell_name):
-    """Names of the text labels in the top cell that sit on Metal1."""
-    layout, cell = read_cell(gds_path, cell_name, CheckError)
-    metal_index = layout.find_layer(*LAYERS["metal1"])
-    text_index = layout.find_layer(*LAYERS["metal1txt"])
-    if metal_index is None or text_index is None:
-        return set()
-    metal = db.Region(cell.begin_shapes_rec(metal_index))
-    names = set()
-    for shape in cell.shapes(text_index).each():
-        if shape.is_text():
-            point = shape.text.trans.disp
-            if not metal.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty():
-                names.add(shape.text.string)
-    return names
+def gate_nets(cdl_text, cell, source="CDL"):
+    """Inner nets that drive a MOS gate, from a CDL subcircuit."""
+    ports, devices = mos_devices(cdl_text, cell, source)
+    return sorted({device[2] for device in devices} - set(ports))
 
 
-def unlabelled_gate_nets(cdl_path, gds_path, cell_name):
+def read_text(path):
     try:
-        text = Path(cdl_path).read_text()
+        return Path(path).read_text()
     except OSError as error:
-        raise CheckError(f"cannot read {cdl_path}: {error.strerror}") from None
-    wanted = gate_nets(text, cell_name, Path(cdl_path).name)
-    return sorted(set(wanted) - labelled_nets(gds_path, cell_name))
+        raise CheckError(f"cannot read {path}: {error.strerror}") from None
+
+
+def spice_netlist(cell, ports, devices):
+    """Netlist of the parsed subcircuit, read back by KLayout's SPICE reader."""
+    # m and ng are checked to be 1 and left out for the reader
+    lines = [f".SUBCKT {cell} {' '.join(ports)}"]
+    lines += [f"{name} {drain} {gate} {source} {bulk} {model} w={w}u l={l}u"
+              for name, drain, gate, source, bulk, model, w, l in devices]
+    lines += [".ENDS", ""]
+    netlist = db.Netlist()
+    with tempfile.TemporaryDirectory() as folder:
+        spice = Path(folder) / f"{cell}.sp"
+        spice.write_text("\n".join(lines))
+        try:
+            netlist.read(str(spice), db.NetlistSpiceReader())
+        except RuntimeError as error:
+            raise CheckError(f"SPICE reader on {cell}: {error}") from None
+    return netlist
+
+
+def extract(layout, cell):
+    """LayoutVsSchematic of cell, flattened in place, with its devices and nets extracted."""
+    cell.flatten(True)
+    lvs = db.LayoutVsSchematic(db.RecursiveShapeIterator(layout, cell, []))
+    activ, poly, cont, metal1, psd, nwell, via1, metal2 = (
+        lvs.make_layer(layout.layer(*LAYERS[key]), key)
+        for key in ("activ", "gatpoly", "cont", "metal1", "psd", "nwell", "via1", "metal2"))
+    texts = lvs.make_text_layer(layout.layer(*LAYERS["metal1txt"]), "metal1txt")
+    substrate = lvs.make_layer("substrate")
+
+    # Taps are told apart from device diffusion by implant and well, not by
+    # shape: n-diffusion in NWell and p-diffusion outside it is a tap, so a
+    # rail strip never forms a channel, even where poly crosses it.
+    n_diff = (activ - psd) - nwell
+    p_diff = (activ & psd) & nwell
+    n_tap = (activ - psd) & nwell
+    p_tap = (activ & psd) - nwell
+    n_gate, p_gate = n_diff & poly, p_diff & poly
+    n_sd, p_sd = n_diff - poly, p_diff - poly
+    for region, name in ((n_gate, "n_gate"), (p_gate, "p_gate"), (n_sd, "n_sd"), (p_sd, "p_sd"),
+                         (n_tap, "n_tap"), (p_tap, "p_tap")):
+        lvs.register(region, name)
+
+    # Bulk as drawn: NMOS on the substrate, a global net joined to the
+    # p-taps; PMOS on the NWell, joined to the n-taps. The CDL's VSS and VDD
+    # bodies then match only through tapped rails.
+    lvs.extract_devices(db.DeviceExtractorMOS4Transistor(MODELS["nmos"]),
+                        {"SD": n_sd, "G": n_gate, "P": poly, "W": substrate})
+    lvs.extract_devices(db.DeviceExtractorMOS4Transistor(MODELS["pmos"]),
+                        {"SD": p_sd, "G": p_gate, "P": poly, "W": nwell})
+
+    # connectivity
+    for region in (n_sd, p_sd, n_tap, p_tap, poly, cont, metal1, via1, metal2, nwell):
+        lvs.connect(region)
+    for region in (n_sd, p_sd, n_tap, p_tap, poly):
+        lvs.connect(region, cont)
+    lvs.connect(cont, metal1)
+    lvs.connect(metal1, via1)
+    lvs.connect(via1, metal2)
+
+    # Labels name the layout nets only so that the comparer can settle
+    # symmetric nets; each label is still probed for its own net afterwards.
+    lvs.connect(metal1, texts)
+    lvs.connect(nwell, n_tap)
+    lvs.connect_global(substrate, "substrate")
+    lvs.connect_global(p_tap, "substrate")
+    lvs.extract_netlist()
+    return lvs, metal1
+
+
+def _device_text(device, prefix=""):
+    size = f"W={device.parameter('W'):g} L={device.parameter('L'):g}"
+    return f"{prefix}{device.expanded_name()} ({device.device_class().name.lower()} {size})"
+
+
+def mismatches(xref):
+    """Reasons of a failed comparison, one per unpaired or unequal device or net."""
+    # a device pair whose sizes differ past the tolerance is only a warning
+    bad = (db.NetlistCrossReference.NoMatch, db.NetlistCrossReference.Mismatch,
+           db.NetlistCrossReference.MatchWithWarning)
+    reasons = []
+    for circuit in xref.each_circuit_pair():
+        if circuit.first() is None or circuit.second() is None:
+            reasons.append(f"circuit {(circuit.first() or circuit.second()).name} has no partner")
+            continue
+
+        # the SPICE reader drops the M of the instance names
+        for pair in xref.each_device_pair(circuit):
+            layout, schematic = pair.first(), pair.second()
+            if pair.status() not in bad:
+                continue
+            if layout is None:
+                reasons.append(f"schematic device {_device_text(schematic, 'M')} is not in the layout")
+            elif schematic is None:
+                place = layout.trans.disp
+                reasons.append(f"layout device {_device_text(layout)} at ({place.x:g}, {place.y:g}) "
+                               "is not in the schematic")
+            else:
+                unlike = "sized" if pair.status() == db.NetlistCrossReference.MatchWithWarning else "wired"
+                reasons.append(f"layout device {_device_text(layout)} is {unlike} unlike "
+                               f"schematic {_device_text(schematic, 'M')}")
+
+        for pair in xref.each_net_pair(circuit):
+            layout, schematic = pair.first(), pair.second()
+            if pair.status() not in bad:
+                continue
+            if layout is None:
+                reasons.append(f"schematic net {schematic.expanded_name()} is not in the layout")
+            elif schematic is None:
+                reasons.append(f"layout net {layout.expanded_name()} is not in the schematic")
+            else:
+                reasons.append(f"layout net {layout.expanded_name()} differs from "
+                               f"schematic net {schematic.expanded_name()}")
+    return reasons or ["the comparer gave no reason"]
+
+
+def label_faults(cdl_path, gds_path, cell_name):
+    """Labels on another schematic net than their name, and inner gate nets without a label."""
+    cdl_text = read_text(cdl_path)
+    ports, devices = mos_devices(cdl_text, cell_name, Path(cdl_path).name)
+    schematic = spice_netlist(cell_name, ports, devices)
+    layout, cell = read_cell(gds_path, cell_name, CheckError)
+    text_index = layout.find_layer(*LAYERS["metal1txt"])
+    labels = []
+    if text_index is not None:
+        labels = [(shape.text.string, shape.text.trans.disp)
+                  for shape in cell.shapes(text_index).each() if shape.is_text()]
+
+    # layout against schematic
+    lvs, metal1 = extract(layout, cell)
+    for netlist in (lvs.netlist(), schematic):
+        netlist.combine_devices()
+        for device_class in netlist.each_device_class():
+            sizes = db.EqualDeviceParameters(db.DeviceClassMOS4Transistor.PARAM_W, 0.0, SIZE_TOLERANCE)
+            sizes += db.EqualDeviceParameters(db.DeviceClassMOS4Transistor.PARAM_L, 0.0, SIZE_TOLERANCE)
+            device_class.equal_parameters = sizes
+    lvs.reference = schematic
+    if not lvs.compare(db.NetlistComparer()):
+        return [f"{cell_name}: layout does not match the schematic: {reason}" for reason in mismatches(lvs.xref())]
+
+    # each label against its partner net; the reader turns names to upper case
+    spelling = {name.upper(): name for name in ports + [net for device in devices for net in device[1:5]]}
+    faults = []
+    named = set()
+    for text, point in labels:
+        where = f"{cell_name}: label {text} at ({point.x * layout.dbu:g}, {point.y * layout.dbu:g})"
+        net = lvs.probe_net(metal1, point)
+        partner = lvs.xref().other_net_for(net) if net is not None else None
+        if net is None:
+            faults.append(f"{where} is on no Metal1")
+        elif partner is None:
+            faults.append(f"{where} is on a layout net without a schematic partner")
+        elif spelling[partner.name.upper()] != text:
+            faults.append(f"{where} is on net {spelling[partner.name.upper()]}")
+        else:
+            named.add(text)
+    faults += [f"{cell_name}: gate net {net} has no label" for net in gate_nets(cdl_text, cell_name)
+               if net not in named]
+    return faults
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sprat.checks")
+    commands = parser.add_subparsers(dest="check", required=True)
+    labels = commands.add_parser("labels", help="every label on the schematic net of its name")
+    labels.add_argument("cells", nargs="+")
+    labels.add_argument("--build", type=Path, default=BUILD)
+    args = parser.parse_args(argv)
+
+    failed = False
+    for cell in args.cells:
+        try:
+            faults = label_faults(Path("cells") / cell / f"{cell}.cdl", args.build / "gds" / f"{cell}.gds", cell)
+        except CheckError as error:
+            print(f"checks: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for fault in faults:
+            print(fault)
+        if not faults:
+            print(f"{cell}: labels on their nets")
+        failed = failed or bool(faults)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,6 +15,8 @@ LAYERS = {
     "metal1pin": (8, 2),
     "metal1txt": (8, 25),
     "psd":       (14, 0),
+    "via1":      (19, 0),
+    "metal2":    (10, 0),
     "nwell":     (31, 0),
     "boundary":  (189, 4),
 }
@@ -24,6 +26,10 @@ CONT = 0.16
 CONT_POLY = 0.07
 CONT_METAL1 = 0.05
 ACTIV_AREA = 0.122
+VIA1 = 0.19
+VIA1_SIDE = 0.01           # V1.c
+VIA1_END = 0.05            # V1.c1
+VIA1_M2_SIDE = 0.005       # M2.c
 
 
 def um(value):
@@ -60,6 +66,12 @@ class CellLayout:
         y0, y1 = sorted((y0, y1))
         self.top.shapes(self.layer[layer]).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
 
+    def wire(self, layer, width, *points):
+        """Manhattan path through points, its ends carried half a width past the last points."""
+        half = um(width) // 2
+        path = db.Path([db.Point(um(x), um(y)) for x, y in points], 2 * half, half, half)
+        self.top.shapes(self.layer[layer]).insert(path.polygon())
+
     def text(self, net, x, y):
         self.top.shapes(self.layer["metal1txt"]).insert(db.Text(net, db.Trans(um(x), um(y))))
 
@@ -76,6 +88,16 @@ class CellLayout:
         self.box("gatpoly", x - pad, y - pad, x + pad, y + pad)
         self.box("cont", x - half, y - half, x + half, y + half)
         self.box("metal1", x - half - metal[0], y - half - metal[1], x + half + metal[0], y + half + metal[1])
+
+    def via1(self, x, y, across=False):
+        """Via1 with Metal1 and Metal2 pads, their end caps along y (along x when across)."""
+        half = VIA1 / 2
+        long, short = half + VIA1_END, half + VIA1_SIDE
+        m1 = (short, long) if not across else (long, short)
+        m2 = (half + VIA1_M2_SIDE, long) if not across else (long, half + VIA1_M2_SIDE)
+        self.box("via1", x - half, y - half, x + half, y + half)
+        self.box("metal1", x - m1[0], y - m1[1], x + m1[0], y + m1[1])
+        self.box("metal2", x - m2[0], y - m2[1], x + m2[0], y + m2[1])
 
     def poly(self, x0, y0, x1, y1):
         self.box("gatpoly", x0, y0, x1, y1)

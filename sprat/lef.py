@@ -47,22 +47,86 @@ def _rects(region):
         for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = part.bbox()
             if part.area() != box.area():
-                raise LefError("non-rectangular Metal1 shape")
+                raise LefError("non-rectangular metal shape")
             rects.append(box)
     return sorted(rects, key=lambda b: (b.bottom, b.left))
 
+
+def _region(layout, cell, key):
+    index = layout.find_layer(*LAYERS[key])
+    return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+
+
+# ------------------------------------------------------------------------------
+# Antenna figures
+# ------------------------------------------------------------------------------
+
+def rail_bands(width, height, dbu, table=None):
+    """The three rails of the frame across the whole width."""
+    table = table or template.load()
+    half = table["rail_width"] / 2
+    bands = db.Region()
+    for y in (table["vss_rail_y"], table["vdd_rail_y"], height - table["vss_rail_y"]):
+        bands.insert(db.DBox(0, y - half, width, y + half).to_itype(dbu))
+    return bands
+
+
+def antenna_areas(layout, cell, pins, bands):
+    """{port: (gate area, diffusion area)} in um2 for every pin given."""
+    metal = _region(layout, cell, "metal1").merged()
+    via = _region(layout, cell, "via1").merged()
+    upper = _region(layout, cell, "metal2").merged()
+    cont = _region(layout, cell, "cont").merged()
+    poly = _region(layout, cell, "gatpoly").merged()
+
+    # the taps under the rails belong to the supplies
+    activ = _region(layout, cell, "activ").merged() - bands
+    gates = poly & activ
+    diffusion = activ - poly
+
+    areas = {}
+    scale = layout.dbu ** 2
+    for port, shapes in pins.items():
+        net = metal.interacting(shapes)
+        count = -1
+        while net.count() != count:
+            count = net.count()
+            contacts = cont.overlapping(net)
+            net_poly = poly.overlapping(contacts)
+            net_diffusion = diffusion.overlapping(contacts)
+            net_upper = upper.interacting(via.overlapping(net))
+            net = metal.interacting(net + cont.overlapping(net_poly + net_diffusion)
+                                    + via.overlapping(net_upper))
+        areas[port] = (gates.overlapping(net_poly).area() * scale, net_diffusion.area() * scale)
+    return areas
+
+
+def area_text(value):
+    """Four decimals as in the kit's LEF, a trailing zero dropped."""
+    text = f"{value:.4f}"
+    return text[:-1] if text.endswith("0") else text
+
+
+def antenna_lines(gate, diffusion):
+    lines = []
+    if diffusion:
+        lines += [f"    ANTENNADIFFAREA {area_text(diffusion)} LAYER Metal1 ;"]
+    if gate:
+        lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {area_text(gate)} LAYER Metal1 ;"]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Abstract
+# ------------------------------------------------------------------------------
 
 def abstract(gds_path, cell_name, cdl_path):
     layout, cell = read_cell(gds_path, cell_name, LefError)
     ports, directions = pin_directions(cdl_path, cell_name)
 
-    def region(key):
-        index = layout.find_layer(*LAYERS[key])
-        return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
-
-    metal = region("metal1")
+    metal = _region(layout, cell, "metal1")
     metal.merge()
-    pin_shapes = region("metal1pin")
+    pin_shapes = _region(layout, cell, "metal1pin")
     labels = {}
     index = layout.find_layer(*LAYERS["metal1txt"])
     for shape in cell.begin_shapes_rec(index).each() if index is not None else []:
@@ -85,12 +149,26 @@ def abstract(gds_path, cell_name, cdl_path):
         covered += pieces
         pins[port] = pieces
     obstruction = metal - covered
-    width = cell.bbox_per_layer(layout.find_layer(*LAYERS["boundary"])).width() * layout.dbu
-    height = cell.bbox_per_layer(layout.find_layer(*LAYERS["boundary"])).height() * layout.dbu
-    return width, height, ports, directions, pins, obstruction, layout.dbu
+    upper = _region(layout, cell, "metal2").merged()
+
+    boundary = layout.find_layer(*LAYERS["boundary"])
+    if boundary is None or cell.bbox_per_layer(boundary).empty():
+        raise LefError(f"{gds_path}: no cell boundary on {LAYERS['boundary'][0]}/{LAYERS['boundary'][1]}")
+    width = cell.bbox_per_layer(boundary).width() * layout.dbu
+    height = cell.bbox_per_layer(boundary).height() * layout.dbu
+
+    # antenna figures of the signal pins
+    signals = {port: pins[port] for port in ports if port not in SUPPLIES}
+    antenna = antenna_areas(layout, cell, signals, rail_bands(width, height, layout.dbu))
+    for port, (gate, diffusion) in antenna.items():
+        if not gate and not diffusion:
+            raise LefError(f"{gds_path}: port {port} reaches no gate and no diffusion")
+        if directions[port] == "O" and not diffusion:
+            raise LefError(f"{gds_path}: output {port} reaches no diffusion")
+    return width, height, ports, directions, pins, antenna, (obstruction, upper), layout.dbu
 
 
-def render(cell_name, width, height, ports, directions, pins, obstruction, dbu):
+def render(cell_name, width, height, ports, directions, pins, antenna, obstructions, dbu):
     def rect(box):
         return (f"        RECT {box.left * dbu:.3f} {box.bottom * dbu:.3f} "
                 f"{box.right * dbu:.3f} {box.top * dbu:.3f} ;")
@@ -103,14 +181,19 @@ def render(cell_name, width, height, ports, directions, pins, obstruction, dbu):
         if port in SUPPLIES:
             lines += [f"    USE {SUPPLIES[port]} ;", "    SHAPE ABUTMENT ;"]
         else:
-            lines += ["    USE SIGNAL ;"]
+            lines += ["    USE SIGNAL ;"] + antenna_lines(*antenna[port])
         for polygon in pins[port].each():
             lines += ["    PORT", "      LAYER Metal1 ;"]
             lines += [rect(box) for box in _rects(db.Region(polygon))]
             lines += ["    END"]
         lines += [f"  END {port}"]
-    if not obstruction.is_empty():
-        lines += ["  OBS", "      LAYER Metal1 ;"] + [rect(box) for box in _rects(obstruction)] + ["  END"]
+    obstruction, upper = obstructions
+    if not (obstruction.is_empty() and upper.is_empty()):
+        lines += ["  OBS"]
+        for layer, region in (("Metal1", obstruction), ("Metal2", upper)):
+            if not region.is_empty():
+                lines += [f"      LAYER {layer} ;"] + [rect(box) for box in _rects(region)]
+        lines += ["  END"]
     lines += [f"END {cell_name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 

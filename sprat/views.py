@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from sprat import lef
+from sprat import lef, records
 from sprat.build import BUILD, CELLS
 
 
@@ -17,15 +17,29 @@ def write_views(cells, build=BUILD, out=Path("lef")):
                   out / f"{cell}.lef")
 
 
+def recorded_cells(folder=records.CELLS_DIR, recipes=CELLS):
+    """(cells with a record and a recipe, cells with a record only)."""
+    names = records.names(folder)
+    strays = [cell for cell in recipes if cell not in names]
+    if strays:
+        raise records.RecordError(f"no record under {folder} for {', '.join(strays)}")
+    return [name for name in names if name in recipes], [name for name in names if name not in recipes]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sprat.views")
-    parser.add_argument("cells", nargs="*", default=CELLS)
+    parser.add_argument("cells", nargs="*")
     parser.add_argument("--build", type=Path, default=BUILD)
     parser.add_argument("--out", type=Path, default=Path("lef"))
     args = parser.parse_args(argv)
     try:
-        write_views(args.cells, args.build, args.out)
-    except (lef.LefError, OSError, KeyError) as error:
+        cells = args.cells
+        if not cells:
+            cells, unbuilt = recorded_cells()
+            if unbuilt:
+                print(f"views: no LEF for {', '.join(unbuilt)}: no layout recipe yet", file=sys.stderr)
+        write_views(cells, args.build, args.out)
+    except (lef.LefError, records.RecordError, OSError, KeyError) as error:
         print(f"views: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,7 +4,6 @@
 from sprat.cells import tg
 
 NAME = "sprat_mux2_tg_1"
-SITES = 5
 DEVICES = tg.DEVICES
 C1, C2 = 0.695, 1.715
 S_N_RISER = 0.155
@@ -34,5 +33,3 @@ def draw(cell):
     # S pin on the C1 column
     tg.gate_pin(cell, C1, "S", 1.13, 5.71)
 
-
-FUNCTIONS = {"Y": "(S & D1) | (!S & D0)"}

@@ -4,7 +4,6 @@
 from sprat.cells import tg
 
 NAME = "sprat_xnor2_hyb_1"
-SITES = 7
 DEVICES = tg.DEVICES
 C1, C2 = 0.55, 2.85
 A_PAD, A_COLUMN = 2.19, 2.49
@@ -43,6 +42,3 @@ def draw(cell):
     cell.metal(x_d0, 2.66, A_N_RISER + 0.13, 2.92)
     cell.poly_contact(A_N_RISER, 6.5)
     cell.metal(A_N_RISER - 0.13, 6.42, a_n + 0.13, 6.58)
-
-
-FUNCTIONS = {"Y": "!(A ^ B)"}

@@ -1,0 +1,95 @@
+# ------------------------------------------------------------------------------
+# records.py: cell records beside the schematics
+# ------------------------------------------------------------------------------
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+CELLS_DIR = Path("cells")
+SUPPLIES = ("VDD", "VSS")
+KEYS = {"description", "ports", "sites", "pass_through", "function", "legal"}
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Record:
+    name: str
+    description: str
+    ports: tuple
+    sites: int
+    function: dict
+    pass_outputs: tuple = ()
+    pass_inputs: tuple = ()
+    legal: str = ""
+
+    @property
+    def inputs(self):
+        return tuple(port for port in self.ports if port not in self.function and port not in SUPPLIES)
+
+    @property
+    def outputs(self):
+        return tuple(port for port in self.ports if port in self.function)
+
+    @property
+    def restoring(self):
+        return not self.pass_outputs
+
+
+def load(name, folder=CELLS_DIR):
+    path = Path(folder) / name / "cell.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{path}: {error}") from None
+
+    unknown = sorted(set(data) - KEYS)
+    if unknown:
+        raise RecordError(f"{path}: unknown key {', '.join(unknown)}")
+    for key in ("description", "ports", "sites", "function"):
+        if key not in data:
+            raise RecordError(f"{path}: no '{key}'")
+    ports = tuple(data["ports"])
+    function = dict(data["function"])
+    through = data.get("pass_through", {})
+    record = Record(name, data["description"], ports, data["sites"], function,
+                    tuple(through.get("outputs", ())), tuple(through.get("inputs", ())),
+                    data.get("legal", ""))
+
+    if not isinstance(record.sites, int) or record.sites < 1:
+        raise RecordError(f"{path}: sites must be a whole number of sites, not {record.sites!r}")
+    missing = [supply for supply in SUPPLIES if supply not in ports]
+    if missing:
+        raise RecordError(f"{path}: no {' or '.join(missing)} among the ports")
+    if not function:
+        raise RecordError(f"{path}: no output in [function]")
+    for output, expression in function.items():
+        if output not in ports:
+            raise RecordError(f"{path}: function of '{output}', which is not a port")
+        used = set(re.findall(r"[A-Za-z_]\w*", expression))
+        strangers = sorted(used - set(record.inputs))
+        if strangers:
+            raise RecordError(f"{path}: function of {output} reads {', '.join(strangers)}, which are not inputs")
+    for pin in record.pass_outputs:
+        if pin not in record.outputs:
+            raise RecordError(f"{path}: pass-through output '{pin}' is not an output")
+    for pin in record.pass_inputs:
+        if pin not in record.inputs:
+            raise RecordError(f"{path}: pass-through input '{pin}' is not an input")
+    if bool(record.pass_outputs) != bool(record.pass_inputs):
+        raise RecordError(f"{path}: pass-through outputs and inputs come together")
+    return record
+
+
+def names(folder=CELLS_DIR):
+    """Every cell with a record, in name order."""
+    return sorted(path.parent.name for path in Path(folder).glob("*/cell.toml"))
+
+
+def load_all(folder=CELLS_DIR):
+    return [load(name, folder) for name in names(folder)]

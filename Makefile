@@ -2,7 +2,7 @@
 # Makefile: sprat cell library
 # ------------------------------------------------------------------------------
 PYTHON ?= python3
-SOURCES := $(wildcard sprat/*.py sprat/cells/*.py cells/*/*.cdl) tech/template.csv
+SOURCES := $(wildcard sprat/*.py sprat/cells/*.py cells/*/*.cdl cells/*/cell.toml) tech/template.csv
 
 export PDK := ihp-sg13g2
 
@@ -27,6 +27,7 @@ views: layouts
 update-views: views
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
+	$(PYTHON) -m sprat.verilog --out verilog
 
 template:
 	$(PYTHON) -m sprat.template

@@ -39,10 +39,13 @@ The findings below were raised against the plan before any design work.
      - high
      - The swing check judges every output under one sg13g2_inv_1 and every
        inner gate-driving net, and the generator labels those nets.
-     - ``tests/test_checks.py``: every inner gate-driving net of both cells
-       (S_N, A_N, B_N) carries a text label on Metal1 in the top cell. The
-       bench and its fault are rows ``plan:bench:full_swing`` and
-       ``plan:fault:mux2_pmos_loss``.
+     - ``python -m sprat.checks labels`` (``tests/test_checks.py`` runs it
+       on every cell): the layout's netlist is extracted with KLayout and
+       compared with the schematic, and every label must sit on the
+       schematic net of its own name, and every inner gate-driving net must
+       carry one. A planted patch that writes the B_N label of
+       sprat_xnor2_hyb_1 as A_N fails it. The bench and its fault are rows
+       ``plan:bench:full_swing`` and ``plan:fault:mux2_pmos_loss``.
    * - DR-3
      - The full-swing bench fails a correct DCVSL cell with both rails of an
        input high.
@@ -167,11 +170,14 @@ a first study run, and worked on schematic netlists.
      - Pass-through cells are ``dont_use`` and their datasheets give the
        ratio; only restoring cells go to synthesis; the block's timing is not
        signed off by Liberty alone.
-     - The study bench reports the drivers' charge into every pin of every
-       cell (``doc/study.rst``), which stands in for Liberty's pin
-       capacitance at pass-through pins. ``dont_use`` and the datasheet ratio
-       wait for the Liberty tables (``plan:view:pass_through``), and the block
-       rule for the block (``plan:check:block``).
+     - The Liberty of sprat_mux2_tg_1, sprat_xnor2_hyb_1 and sprat_fa_hyb_1
+       carries ``dont_use : true``, written from the pass-through outputs of
+       each cell record (``tests/test_views.py``). The study bench reports
+       the drivers' charge into every pin of every cell
+       (``doc/study.rst``), which stands in for Liberty's pin capacitance at
+       pass-through pins. The datasheet ratio waits for the Liberty tables
+       (``plan:view:pass_through``), and the block rule for the block
+       (``plan:check:block``).
    * - DR-10
      - The macro's characterisation overruns the budget, and a side-state
        probe over 2^16 states cannot run.
@@ -199,8 +205,8 @@ a first study run, and worked on schematic netlists.
      - The bound is 50.8032 um2, and 13 sites are the aim.
      - ``tests/test_study.py`` computes the kit composite's area from the
        kit's LEF (sg13g2_and2_1, sg13g2_a21o_1 and two sg13g2_xor2_1) and
-       holds the locked goal equal to it. The goal is judged once the layout
-       exists (``sprat:goals:sprat_fa_hyb_1.area_um2``).
+       holds the locked goal equal to it. The layout of sprat_fa_hyb_1 is
+       13 sites (47.174 um2), and sign-off's ``goals`` item passes.
 
 4. Figure checks
 ================

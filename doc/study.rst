@@ -5,9 +5,9 @@ sprat adder study
 The adder study measures the energy and delay of the sprat adders and leaves
 beside the kit cells that they replace. It repeats the test bench of the
 hybrid-adder paper (section III) with the kit's own cells around the cell
-under test, sized the three central adders, and its adder deck is the
-sign-off bench ``study``, which prints ``energy_ratio`` for the specification
-row ``hybrid_energy``.
+under test, sized the three central adders on their schematics, and now runs
+their extracted layouts. Its adder deck is the sign-off bench ``study``,
+which prints ``energy_ratio`` for the specification row ``hybrid_energy``.
 
 1. Bench
 ========
@@ -422,8 +422,10 @@ CELL``, and a unit test holds each file equal to its candidate.
      - NOR 0.55 / 1.68 (series PMOS), AOI21 1.10 (series NMOS) and 0.55 /
        1.68, NAND 1.10 (series NMOS) / 0.84, CO inverter 0.55 / 0.84
 
-The hybrid adder meets the kit's delay at the smallest devices of the list,
-with 13 ps of slack on S and 49 ps on CO, and neither output glitched.
+On the schematics, the hybrid adder meets the kit's delay at the smallest
+devices of the list, with 13 ps of slack on S and 49 ps on CO, and neither
+output glitched. No candidate of the search carried wiring or the diffusion
+of a layout, and section 4.1 gives the chosen three after extraction.
 Hybrid candidates with larger inner devices or a raised carry mux glitched up
 to eight times on CO. The mirror adder's choice has 2 ps of slack on S. The
 least-energy candidate with restoring outputs, hyb24b-ae
@@ -439,30 +441,81 @@ both bars (ha16s-ef missed S by under 1 ps), and the chosen ha16s-ff spends
 ================================
 
 The tables in this section are from ``make study`` (``python -m
-sprat.study``, then ``python -m sprat.study report``) at commit c0b6f42. The
-sprat adders are schematics, because they have no layout yet. The kit cells,
-sprat_xnor2_hyb_1, sprat_mux2_tg_1 and every inverter of the bench are the
-netlists that ``signoff extract`` writes.
+sprat.study``, then ``python -m sprat.study report``) at commit 9fd0ede.
+Every cell of the bench, the sprat adders included, is the netlist that
+``signoff extract`` writes from its layout.
 
 The full adders are compared below. The same deck, run by ``signoff run
-signoff/sprat.toml`` at commit c0b6f42, gave ``energy_ratio`` = 0.9761 on the
-schematics, against the specification's 0.999, and missed the stretch row's
-0.75.
+signoff/sprat.toml`` at commit 9fd0ede, gave ``energy_ratio`` = 1.3684, so
+the hybrid adder misses the specification's 0.999 and the stretch row's 0.75.
 
 =================  ======  ==========  ========  ========  =============  ==========  ======
 cell               own fJ  drivers fJ  total fJ  loads fJ  worst ps       glitches    PDP fJ
 =================  ======  ==========  ========  ========  =============  ==========  ======
-sprat_fa_hyb_1     679     578         1257      685       S 269, CO 232  S 0, CO 0   1.88
-sprat_fa_mirror_1  1083    205         1288      542       S 280, CO 196  S 0, CO 0   2.00
+sprat_fa_hyb_1     1169    979         2148      958       S 508, CO 445  S 9, CO 12  6.06
+sprat_fa_mirror_1  1180    390         1569      554       S 369, CO 245  S 0, CO 0   3.22
 study_kit_fa       2176    671         2847      601       S 270, CO 259  S 14, CO 4  4.27
 =================  ======  ==========  ========  ========  =============  ==========  ======
 
-The ratios are 0.976 for the hybrid adder over the mirror adder, 0.442 for the
-hybrid adder over the kit composite and 0.453 for the mirror adder over the
-kit composite. The extracted kit composite is faster than its schematic (S
-270 ps against the 282 ps bar of the search), so on this footing the mirror
-adder is 10 ps slower on S than the kit composite. The kit composite's sum
-glitched 14 times.
+The ratios are 1.368 for the hybrid adder over the mirror adder, 0.755 for the
+hybrid adder over the kit composite and 0.551 for the mirror adder over the
+kit composite. Both sprat adders are slower than the kit composite, on S by
+238 and 99 ps, and the hybrid adder's outputs glitched 21 times.
+
+4.1 Schematics and layouts
+--------------------------
+
+The table below sets the extracted figures beside those of the schematics,
+which are from ``python -m sprat.study --mode schematic`` at the same commit
+(kit cells and inverters extracted in both runs). On the schematics the ratio
+was 0.976.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Cell
+     - Schematic total fJ
+     - Extracted total fJ
+     - Schematic drivers fJ
+     - Extracted drivers fJ
+     - Schematic worst S, CO ps
+     - Extracted worst S, CO ps
+   * - sprat_fa_hyb_1
+     - 1257
+     - 2148
+     - 578
+     - 979
+     - 269, 232
+     - 508, 445
+   * - sprat_fa_mirror_1
+     - 1288
+     - 1569
+     - 205
+     - 390
+     - 280, 196
+     - 369, 245
+   * - sprat_ha_1
+     - 2096
+     - 2171
+     - 661
+     - 638
+     - 135, 112
+     - 146, 114
+
+The hybrid adder gains 891 fJ from its layout and the mirror adder 281 fJ.
+The sizes were chosen on schematics, where no wiring loads a node, and the
+hybrid adder was sized to the smallest devices of the list. In its extracted
+netlist H and H_N each carry about 4 fF of wiring (Metal2 across both rows
+and the poly of the gate crossings between its transmission gates), which
+0.15 um devices charge and which A and CI charge through the open gates. Its
+drivers' share rose by 401 fJ, the slow H and H_N let both muxes conduct at
+once, and the glitches on S and CO follow. The mirror adder keeps its series
+nodes in uncontacted diffusion and runs its wiring in Metal1 and poly in 10
+sites, against 13 for the hybrid adder.
+
+4.2 Pins and the other cells
+----------------------------
 
 The drivers' charge into each pin over the nine patterns is listed below. A
 and CI of sprat_fa_hyb_1 and the data pins of sprat_mux2_tg_1 and
@@ -476,13 +529,13 @@ behind the open gate, up to the load on the output.
    * - Cell
      - Charge a pin (fC)
    * - sprat_fa_hyb_1
-     - A 246.5, B 27.6, CI 207.6
+     - A 515.0, B 53.9, CI 246.6
    * - sprat_fa_mirror_1
-     - A 65.0, B 59.5, CI 46.3
+     - A 116.3, B 124.2, CI 84.4
    * - study_kit_fa
      - A 188.1, B 182.0, CI 188.9
    * - sprat_ha_1
-     - A 305.0, B 246.1
+     - A 264.3, B 267.4
    * - study_kit_ha
      - A 190.2, B 170.8
    * - sprat_xnor2_hyb_1
@@ -497,19 +550,21 @@ behind the open gate, up to the load on the output.
      - A0 66.6, A1 84.7, S 127.4
 
 The half adder is compared below with sg13g2_xor2_1 beside sg13g2_and2_1
-(ratio 1.234).
+(ratio 1.278). It spends 28 % more than the kit cells and is 13 ps slower on
+S.
 
 ============  ======  ==========  ========  ========  =============  =========  ======
 cell          own fJ  drivers fJ  total fJ  loads fJ  worst ps       glitches   PDP fJ
 ============  ======  ==========  ========  ========  =============  =========  ======
-sprat_ha_1    1435    661         2096      499       S 135, CO 112  S 0, CO 0  1.57
+sprat_ha_1    1533    638         2171      502       S 146, CO 114  S 0, CO 0  1.76
 study_kit_ha  1266    433         1699      514       S 133, CO 115  S 0, CO 0  1.26
 ============  ======  ==========  ========  ========  =============  =========  ======
 
 The two leaves are compared below with the kit's cells of the same function.
-sprat_xnor2_hyb_1 spends 19 % more than sg13g2_xnor2_1 at the same worst
-delay, and sprat_mux2_tg_1 spends 23 % less than sg13g2_mux2_1 at about half
-its delay. Both sprat leaves put most of their energy on their drivers.
+Their layouts are unchanged, and so are their figures. sprat_xnor2_hyb_1
+spends 19 % more than sg13g2_xnor2_1 at the same worst delay, and
+sprat_mux2_tg_1 spends 23 % less than sg13g2_mux2_1 at about half its delay.
+Both sprat leaves put most of their energy on their drivers.
 
 =================  ======  ==========  ========  ========  ========  ========  ======
 cell               own fJ  drivers fJ  total fJ  loads fJ  worst ps  glitches  PDP fJ
@@ -539,14 +594,14 @@ The S matrix of sprat_fa_hyb_1 is below, in ps.
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 from  000  001  010  011  100  101  110  111
 ====  ===  ===  ===  ===  ===  ===  ===  ===
-000   *    112  147  NA   195  NA   NA   112
-001   191  *    NA   203  NA   236  181  NA
-010   259  NA   *    160  NA   159  201  NA
-011   NA   199  136  *    158  NA   NA   161
-100   269  NA   NA   159  *    160  216  NA
-101   NA   211  136  NA   147  *    NA   176
-110   NA   123  143  NA   183  NA   *    112
-111   229  NA   NA   200  NA   228  162  *
+000   *    131  228  NA   327  NA   NA   129
+001   207  *    NA   421  NA   502  198  NA
+010   462  NA   *    236  NA   230  329  NA
+011   NA   471  213  *    243  NA   NA   366
+100   474  NA   NA   238  *    236  360  NA
+101   NA   484  210  NA   226  *    NA   394
+110   NA   121  224  NA   321  NA   *    131
+111   284  NA   NA   428  NA   508  188  *
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 
 The CO matrix of sprat_fa_hyb_1 is below, in ps.
@@ -554,14 +609,14 @@ The CO matrix of sprat_fa_hyb_1 is below, in ps.
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 from  000  001  010  011  100  101  110  111
 ====  ===  ===  ===  ===  ===  ===  ===  ===
-000   *    NA   NA   163  NA   153  111  123
-001   NA   *    NA   186  NA   116  144  111
-010   NA   NA   *    130  NA   136  218  154
-011   109  178  88   *    95   NA   NA   NA
-100   NA   NA   NA   131  *    130  232  160
-101   109  191  88   NA   88   *    NA   NA
-110   101  117  138  NA   192  NA   *    NA
-111   167  106  115  NA   154  NA   NA   *
+000   *    NA   NA   268  NA   148  120  132
+001   NA   *    NA   272  NA   130  158  119
+010   NA   NA   *    138  NA   142  417  305
+011   93   357  94   *    93   NA   NA   NA
+100   NA   NA   NA   147  *    139  445  324
+101   94   372  96   NA   94   *    NA   NA
+110   121  144  312  NA   445  NA   *    NA
+111   165  129  270  NA   392  NA   NA   *
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 
 The S matrix of sprat_fa_mirror_1 is below, in ps.
@@ -569,14 +624,14 @@ The S matrix of sprat_fa_mirror_1 is below, in ps.
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 from  000  001  010  011  100  101  110  111
 ====  ===  ===  ===  ===  ===  ===  ===  ===
-000   *    130  130  NA   134  NA   NA   127
-001   266  *    NA   280  NA   270  263  NA
-010   264  NA   *    271  NA   255  266  NA
-011   NA   250  240  *    239  NA   NA   162
-100   268  NA   NA   267  *    263  267  NA
-101   NA   252  233  NA   241  *    NA   159
-110   NA   248  251  NA   249  NA   *    155
-111   195  NA   NA   204  NA   195  189  *
+000   *    169  164  NA   174  NA   NA   178
+001   354  *    NA   346  NA   339  331  NA
+010   343  NA   *    333  NA   321  335  NA
+011   NA   319  297  *    291  NA   NA   212
+100   369  NA   NA   326  *    328  335  NA
+101   NA   319  292  NA   298  *    NA   203
+110   NA   315  311  NA   309  NA   *    207
+111   300  NA   NA   263  NA   247  251  *
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 
 The CO matrix of sprat_fa_mirror_1 is below, in ps.
@@ -584,14 +639,14 @@ The CO matrix of sprat_fa_mirror_1 is below, in ps.
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 from  000  001  010  011  100  101  110  111
 ====  ===  ===  ===  ===  ===  ===  ===  ===
-000   *    NA   NA   147  NA   149  158  100
-001   NA   *    NA   150  NA   151  152  101
-010   NA   NA   *    141  NA   137  153  98
-011   113  196  186  *    184  NA   NA   NA
-100   NA   NA   NA   139  *    145  156  99
-101   113  196  179  NA   188  *    NA   NA
-110   117  194  195  NA   192  NA   *    NA
-111   120  196  185  NA   181  NA   NA   *
+000   *    NA   NA   173  NA   176  188  117
+001   NA   *    NA   179  NA   180  176  118
+010   NA   NA   *    166  NA   163  180  113
+011   131  237  217  *    208  NA   NA   NA
+100   NA   NA   NA   158  *    169  180  113
+101   131  237  213  NA   217  *    NA   NA
+110   136  234  230  NA   225  NA   *    NA
+111   140  245  223  NA   218  NA   NA   *
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 
 The S matrix of the kit composite adder is below, in ps.
@@ -629,22 +684,22 @@ The S matrix of sprat_ha_1 is below, in ps.
 ====  ===  ===  ===  ==
 from  00   01   10   11
 ====  ===  ===  ===  ==
-00    *    124  135  NA
-01    114  *    NA   90
-10    125  NA   *    80
-11    NA   98   89   *
+00    *    145  146  NA
+01    135  *    NA   92
+10    139  NA   *    90
+11    NA   97   96   *
 ====  ===  ===  ===  ==
 
 The CO matrix of sprat_ha_1 is below, in ps.
 
-====  ==  ===  ==  ===
-from  00  01   10  11
-====  ==  ===  ==  ===
-00    *   NA   NA  111
-01    NA  *    NA  105
-10    NA  NA   *   94
-11    82  112  98  *
-====  ==  ===  ==  ===
+====  ==  ===  ===  ===
+from  00  01   10   11
+====  ==  ===  ===  ===
+00    *   NA   NA   114
+01    NA  *    NA   110
+10    NA  NA   *    106
+11    84  114  108  *
+====  ==  ===  ===  ===
 
 The S matrix of the kit half adder is below, in ps.
 
@@ -671,27 +726,27 @@ from  00  01  10  11
 6. Slow corner
 ==============
 
-The tables below are from ``python -m sprat.study --corner ss`` (kit cells and
-leaves extracted) and ``python -m sprat.study --corner ss --mode schematic``
-(every cell under test as a schematic), both at commit c0b6f42. The ratio of
-the hybrid adder to the mirror adder is 0.986. Both adders were sized at tt,
-and at ss both are slower on S than the kit composite: 486 and 489 ps against
-440 ps for its schematic and 427 ps for its extracted netlist.
+The tables below are from ``python -m sprat.study --corner ss`` (every cell
+extracted) and ``python -m sprat.study --corner ss --mode schematic`` (every
+cell under test as a schematic), both at commit 9fd0ede. After extraction
+the ratio of the hybrid adder to the mirror adder is 1.391, against 0.986 on
+the schematics. Both adders were sized at tt, and at ss both are slower on S
+than the kit composite: 936 and 680 ps against 427 ps.
 
-The first group of tables has the kit cells and leaves extracted.
+The first group of tables has every cell extracted.
 
 =================  ======  ==========  ========  ========  =============  ==========  ======
 cell               own fJ  drivers fJ  total fJ  loads fJ  worst ps       glitches    PDP fJ
 =================  ======  ==========  ========  ========  =============  ==========  ======
-sprat_fa_hyb_1     532     448         979       525       S 486, CO 407  S 0, CO 0   2.65
-sprat_fa_mirror_1  842     152         993       431       S 489, CO 314  S 0, CO 0   2.70
+sprat_fa_hyb_1     937     778         1715      738       S 936, CO 816  S 9, CO 12  8.92
+sprat_fa_mirror_1  927     306         1233      439       S 680, CO 401  S 0, CO 0   4.66
 study_kit_fa       1728    521         2249      476       S 427, CO 414  S 14, CO 4  5.33
 =================  ======  ==========  ========  ========  =============  ==========  ======
 
 ============  ======  ==========  ========  ========  =============  =========  ======
 cell          own fJ  drivers fJ  total fJ  loads fJ  worst ps       glitches   PDP fJ
 ============  ======  ==========  ========  ========  =============  =========  ======
-sprat_ha_1    1138    506         1644      407       S 212, CO 177  S 0, CO 0  1.94
+sprat_ha_1    1219    498         1717      409       S 232, CO 183  S 0, CO 0  2.22
 study_kit_ha  1004    337         1340      413       S 209, CO 183  S 0, CO 0  1.56
 ============  ======  ==========  ========  ========  =============  =========  ======
 
@@ -767,10 +822,13 @@ sg13g2_inv_1 with 50 fF on its input and 200 fF on its output.
 ==========
 
 The specification row ``hybrid_energy`` asks for an energy ratio of at most
-0.999 at tt. On the schematics the ratio is 0.976, so the row is met with a
-margin of 2.4 %, and it stays a row of ``signoff/pending`` until the adders'
-layouts exist, because sign-off judges it on extracted netlists. The stretch
-row (0.75) is missed by 0.226 and is listed there too. The half adder spends
-17 % more than the kit cells at their delay, and both full adders are about
-10 % slower on S than the kit composite at ss. These are also listed in
-``signoff/pending`` or stated here, and the layouts will move every figure.
+0.999 at tt, judged on extracted netlists. The layouts give 1.368, so the row
+is missed by 37 %, and the stretch row (0.75) by more. Both are rows of
+``signoff/pending``. On the schematics the ratio was 0.976, and the loss
+comes from the hybrid adder's wiring and diffusion, which the sizing search
+never saw (section 4.1). Both full adders are also slower than the kit
+composite after extraction, at tt and at ss, and the half adder spends 28 %
+more than the kit cells it replaces. These misses are rows of
+``signoff/pending`` as well. The next steps are a sizing search on netlists
+that carry the layout's diffusion and an estimate of its wiring, and a
+floorplan of the hybrid adder that keeps H and H_N short.

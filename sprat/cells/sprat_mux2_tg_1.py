@@ -4,21 +4,22 @@
 from sprat.cells import tg
 
 NAME = "sprat_mux2_tg_1"
-DEVICES = tg.DEVICES
+SIZED = tg.sized(NAME)
+DEVICES = list(SIZED.values())
 C1, C2 = 0.695, 1.715
 S_N_RISER = 0.155
 GAP_Y = 5.97
 
 
 def draw(cell):
-    tg.tg_pair(cell, C1, C2, "D0", "D1", "Y")
+    tg.tg_pair(cell, SIZED, (("MN1", "MP1"), ("MN2", "MP2")), C1, C2, "D0", "D1", "Y")
 
     # NMOS gates: S_N from C1 to the riser, S from the C1 PMOS gate into C2
     tg.stub_to_riser(cell, C1, S_N_RISER)
     tg.gate_cross(cell, C1, C2)
 
     # select inverter in the upper row, gate on the C1 column
-    s_n = tg.inverter(cell, C1)
+    s_n = tg.inverter(cell, SIZED, ("MN0", "MP0"), C1)
     cell.text("S_N", s_n, 5.5)
     tg.column(cell, C1, 3.24, 4.32)
 

@@ -1,13 +1,12 @@
 # ------------------------------------------------------------------------------
 # tg.py: shared transmission-gate pair and upper-row inverter
 # ------------------------------------------------------------------------------
+from pathlib import Path
+
+from sprat import cdl
 from sprat.devices import Device
 
-N_TG = Device("nmos", 0.74)
-P_TG = Device("pmos", 1.0)
-N_INV = Device("nmos", 0.55)
-P_INV = Device("pmos", 0.84)
-DEVICES = [N_TG, P_TG, N_INV, P_INV]
+ROOT = Path(__file__).resolve().parents[2]
 
 PITCH = 0.255
 N_Y, P_Y = 0.85, 2.56
@@ -18,18 +17,25 @@ LOW = (1.40, 1.55)
 HIGH = (1.73, 1.88)
 
 
-def tg_pair(cell, c1, c2, d0, d1, y, pins=("D0", "D1"), landing=0.48):
+def sized(name):
+    """Device cell of each transistor of the cell's schematic, by instance name."""
+    _, transistors = cdl.read(ROOT / "cells" / name / f"{name}.cdl", name)
+    return {instance: Device(mos.kind, mos.w, mos.l) for instance, mos in transistors.items()}
+
+
+def tg_pair(cell, devices, columns, c1, c2, d0, d1, y, pins=("D0", "D1"), landing=0.48):
     """Two transmission gates in the lower row: Y [c1] D0 and D1 [c2] Y.
 
-    Y sits on the outer contacts and joins under the middle rail. The PMOS
-    gates are the c1 and c2 columns from the upper row; the NMOS gates are
-    stubs that the recipe wires.
+    columns names the NMOS and PMOS of the c1 and c2 columns. Y sits on the
+    outer contacts and joins under the middle rail. The PMOS gates are the c1
+    and c2 columns from the upper row; the NMOS gates are stubs that the
+    recipe wires.
     """
     x_yl, x_d0 = c1 - PITCH, c1 + PITCH
     x_d1, x_yr = c2 - PITCH, c2 + PITCH
-    for x in (c1, c2):
-        cell.place(N_TG, x, N_Y)
-        cell.place(P_TG, x, P_Y)
+    for x, (nmos, pmos) in zip((c1, c2), columns):
+        cell.place(devices[nmos], x, N_Y)
+        cell.place(devices[pmos], x, P_Y)
 
     # output
     cell.metal(x_yl - 0.13, 0.55, x_yl + 0.13, 3.34)
@@ -82,10 +88,11 @@ def bridge(cell, c1, c2):
     cell.metal(x + 1.12, 1.37, x + 1.38, 2.01)
 
 
-def inverter(cell, x):
-    """Upper-row inverter on column x: supplies on the right, output on the left."""
-    cell.place(P_INV, x, P_INV_Y)
-    cell.place(N_INV, x, N_INV_Y)
+def inverter(cell, devices, pair, x):
+    """Upper-row inverter of the NMOS and PMOS in pair on column x: supplies on the right, output on the left."""
+    nmos, pmos = pair
+    cell.place(devices[pmos], x, P_INV_Y)
+    cell.place(devices[nmos], x, N_INV_Y)
     cell.poly(x - 0.065, 5.52, x + 0.065, 6.35)
     cell.metal(x + PITCH - 0.13, 3.9, x + PITCH + 0.13, 5.27)
     cell.metal(x + PITCH - 0.13, 6.60, x + PITCH + 0.13, 7.56)

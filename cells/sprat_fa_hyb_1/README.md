@@ -5,8 +5,8 @@ Circuit-based one-bit Full-Adder for Energy-Efficient DSP Applications"
 (section II), sized for SG13G2 by the adder study. It computes H = A xnor B
 with the circuit of sprat_xnor2_hyb_1, selects the sum with a
 transmission-gate mux into an output inverter, and passes the carry through a
-second transmission-gate mux, CO = H ? A : CI. It has 22 transistors. Only the
-schematic exists so far; the layout is the next step of the plan.
+second transmission-gate mux, CO = H ? A : CI. It has 22 transistors in
+13 sites.
 
 ## 1. Function
 
@@ -60,3 +60,61 @@ Every device is at L = 0.13 um and W = 0.15 um, except the S inverter (MN8
 least-energy candidate of the sizing search whose worst delays on S and CO
 are no longer than the kit composite adder's. The study report
 (`doc/study.rst`) gives the search, the figures and the delay matrices.
+
+## 4. Layout
+
+The cell is 13 sites wide (6.24 um by 7.56 um, 47.174 um2), 2.14 um2 a
+transistor. The specification bounds it by the 50.8032 um2 of the kit
+composite adder, sg13g2_xor2_1 twice beside sg13g2_and2_1 and sg13g2_a21o_1.
+The diffusion strips are listed below, left to right; devices are named as in
+the schematic, and neighbours on one net share their contacted node.
+
+| Row | Band | Strips |
+|-----|------|--------|
+| lower | NMOS | MN8; MN4, MN0, MN3, MN2 on one strip; MN1 |
+| lower | PMOS | MP8; MP4, MP0, MP3, MP2 on one strip; MP1 |
+| upper | PMOS | MP6, MP7; MP5; MP10, MP9 |
+| upper | NMOS | MN6, MN7; MN5; MN10, MN9 |
+
+The lower row holds the S inverter, the H and A inverters sharing their
+drains with the XNOR, and the B inverter. The upper row holds the sum mux,
+the CI inverter and the carry mux. Each pair of transmission gates stands
+NMOS over PMOS on two gate columns. The select nets cross between the
+columns, one in poly and one in Metal1, and the middle node (H, S_N or CO)
+crosses them on a short poly jumper, so that node is drawn 0.22 um wider. S_N
+reaches the S inverter on a poly column through the middle rail. H, H_N and A
+run in Metal2 between the rows, and the LEF covers that Metal2 with an
+obstruction. The inner gate nets A_N, B_N, H, H_N, CI_N and S_N carry text
+labels on their Metal1.
+
+The pins are placed as listed below, with the antenna figures that the LEF
+carries.
+
+| Pin | Metal2 track x (um) | Gate area (um2) | Diffusion area (um2) |
+|-----|---------------------|-----------------|----------------------|
+| A | 5.76 | 0.039 | 0.402 |
+| B | 5.28 | 0.078 | |
+| CI | 3.84 | 0.078 | 0.201 |
+| S | 0.96 | | 0.3604 |
+| CO | 4.80 | | 0.354 |
+
+## 5. Energy and delay
+
+After extraction the cell spends more energy than the mirror adder, so it
+misses the specification's target. The figures below are from `make study`
+at commit 9fd0ede (tt, every cell extracted, nine patterns with the drivers'
+share); `doc/study.rst` gives the bench, the matrices and the slow corner.
+
+| Cell | Total energy (fJ) | Worst S, CO (ps) | Glitches S, CO |
+|------|-------------------|------------------|----------------|
+| sprat_fa_hyb_1 | 2148 | 508, 445 | 9, 12 |
+| sprat_fa_mirror_1 | 1569 | 369, 245 | 0, 0 |
+| kit composite | 2847 | 270, 259 | 14, 4 |
+
+The ratio to the mirror adder is 1.368, against 0.976 on the schematics. The
+sizes were chosen on schematics, and in the layout H and H_N each carry about
+4 fF of wiring, which the 0.15 um devices and the drivers of A and CI charge
+through the open gates.
+
+CO is a pass-through output, so the Liberty files mark the cell `dont_use`,
+and a block drives A and CI from restoring outputs.

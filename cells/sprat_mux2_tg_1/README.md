@@ -64,5 +64,6 @@ data pins add up to more than their separate delays, because each driver sees
 the rest of the chain through the open gates: four in a chain at tt took 1.6
 to 1.9 times the sum of four single stages in the schematic review bench
 (`python -m sprat.review --case case4_mux_chain`, commit b05dc25). The Liberty
-files carry no timing yet, and their treatment of this cell is an open row of
+files mark the cell `dont_use`, so synthesis never picks it. They carry no
+timing yet, and the table of real over summed delay is an open row of
 `signoff/pending`.

@@ -4,7 +4,7 @@ sprat_xnor2_hyb_1 is the hybrid XNOR of the paper "Hybrid Logic Circuit-based
 one-bit Full-Adder for Energy-Efficient DSP Applications" (section II and
 Table II), drawn for SG13G2. It makes Y = B ? A : A_N, which is A xnor B, with
 a strong level at the output in all four input states. Y is a pass-through
-output from A while B is high.
+output from A while B is high, so the Liberty files mark the cell `dont_use`.
 
 ## 1. Function
 

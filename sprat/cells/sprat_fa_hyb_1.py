@@ -2,6 +2,7 @@
 # sprat_fa_hyb_1.py: placement recipe of the hybrid full adder
 # ------------------------------------------------------------------------------
 from sprat import strip
+from sprat.cells.wiring import column
 
 NAME = "sprat_fa_hyb_1"
 HEIGHT = 7.56
@@ -91,10 +92,6 @@ def rails(cell, run, net):
         if node.net == net:
             x0, y0, x1, y1 = node.pad()
             cell.metal(x0, min(y0, rail), x1, max(y1, rail))
-
-
-def column(cell, x, y0, y1):
-    cell.poly(x - 0.065, y0, x + 0.065, y1)
 
 
 def draw(cell):

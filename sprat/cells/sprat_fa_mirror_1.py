@@ -2,11 +2,10 @@
 # sprat_fa_mirror_1.py: placement recipe of the 28T mirror adder
 # ------------------------------------------------------------------------------
 from sprat import strip
+from sprat.cells.wiring import HALF, TRACK, column, jog, track
 
 NAME = "sprat_fa_mirror_1"
 
-HALF      = 0.065          # half a gate
-TRACK     = 0.08           # half a Metal1 track
 PAD       = 0.13           # half a contact pad
 OFFSET    = 0.085          # poly pad flush with one side of its column
 SPACE     = 0.18           # Metal1 space
@@ -46,22 +45,6 @@ RAIL_Y    = 3.78
 # Metal2 grid lines of the pins
 A_PIN, B_PIN, CI_PIN, CO_PIN, S_PIN = 0.96, 1.92, 2.40, 3.84, 4.32
 LANDING = (0.145, 0.105)   # half a Via1 landing
-
-
-# ------------------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------------------
-
-def column(cell, x, y0, y1):
-    cell.poly(x - HALF, min(y0, y1), x + HALF, max(y0, y1))
-
-
-def jog(cell, x0, x1, y):
-    cell.poly(min(x0, x1) - HALF, y - HALF, max(x0, x1) + HALF, y + HALF)
-
-
-def track(cell, y, x0, x1):
-    cell.metal(min(x0, x1), y - TRACK, max(x0, x1), y + TRACK)
 
 
 def drop(cell, node, y):

@@ -2,11 +2,10 @@
 # sprat_ha_1.py: placement recipe of the static half adder
 # ------------------------------------------------------------------------------
 from sprat import strip
+from sprat.cells.wiring import HALF, TRACK, column, jog, track
 
 NAME = "sprat_ha_1"
 
-HALF      = 0.065          # half a gate
-TRACK     = 0.08           # half a Metal1 track
 PAD       = 0.13           # half a contact pad
 LANDING   = (0.145, 0.105) # half a Via1 landing
 RAIL_Y    = 3.78
@@ -44,22 +43,6 @@ N1_JOG_Y  = 4.035
 
 # Metal2 grid lines of the pins
 A_PIN, B_PIN, S_PIN, CO_PIN = 3.84, 3.84, 3.84, 4.32
-
-
-# ------------------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------------------
-
-def column(cell, x, y0, y1):
-    cell.poly(x - HALF, min(y0, y1), x + HALF, max(y0, y1))
-
-
-def jog(cell, x0, x1, y):
-    cell.poly(min(x0, x1) - HALF, y - HALF, max(x0, x1) + HALF, y + HALF)
-
-
-def track(cell, y, x0, x1):
-    cell.metal(min(x0, x1), y - TRACK, max(x0, x1), y + TRACK)
 
 
 def leg(cell, x0, x1, y0, y1):

@@ -102,9 +102,19 @@ def test_device_in_other_band_fails(placer):
         placer.strip("p1", 1.0, ["VSS", "MN0", "Y"])
 
 
-def test_device_just_past_the_band_fails(placer):
+def test_device_just_past_the_band_fails(tmp_path):
+    path = tmp_path / "t.cdl"
+    path.write_text(CDL.replace("w=2.4u", "w=1.25u"))
+    placer = strip.Placer(layout.CellLayout("tcell", 8, {}), path)
     with pytest.raises(strip.StripError, match="more than the band"):
         placer.strip("p0", 1.0, ["VDD", "MP0", "Y"])
+
+
+def test_device_filling_the_band_passes(tmp_path):
+    path = tmp_path / "t.cdl"
+    path.write_text(CDL.replace("w=2.4u", "w=1.24u"))
+    placer = strip.Placer(layout.CellLayout("tcell", 8, {}), path)
+    assert placer.strip("p0", 1.0, ["VDD", "MP0", "Y"]).gate("MP0").w == pytest.approx(1.24)
 
 
 def test_uncontacted_end_fails(placer):

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from sprat import cdl, layout, records, strip
+from sprat import cdl, layout, lef, records, strip
 
 CDL = """\
 .SUBCKT tcell A Y VDD VSS
@@ -207,5 +207,9 @@ def test_records_agree_with_schematics_and_sign_off():
     assert sorted(config["library"]["cells"]) == records.names()
     ports = {cell["name"]: cell["ports"].split() for cell in config["cell"]}
     for record in records.load_all():
-        schematic, _ = cdl.read(Path("cells") / record.name / f"{record.name}.cdl", record.name)
+        path = Path("cells") / record.name / f"{record.name}.cdl"
+        schematic, _ = cdl.read(path, record.name)
         assert list(record.ports) == schematic == ports[record.name]
+        _, directions = lef.pin_directions(path, record.name)
+        assert sorted(port for port, kind in directions.items() if kind == "O") == sorted(record.outputs)
+        assert sorted(port for port, kind in directions.items() if kind == "I") == sorted(record.inputs)

@@ -177,7 +177,7 @@ def draw(cell):
     a, b, m, left, right = tg_pair(high, un, up, "MN6", "MN7")
     cell.poly(s_col - 0.065, M_EXIT - 0.065, m, M_EXIT + 0.065)
     cell.text("S_N", m, 5.0)
-    cell.via1(left, 5.0)
+    sum_left, sum_right = left, right
     cell.via1(right, 5.4)
 
     # CI inverter: CI_N from the sum's G1 pad, CI from its G2 stub
@@ -223,9 +223,14 @@ def draw(cell):
     # ------------------------------------------------------------------------------
     # Metal2: H, H_N and A between the rows
     # ------------------------------------------------------------------------------
-    h_riser, top = 0.88, 6.6
-    cell.wire("metal2", 0.20, (m_row0, 1.05), (h_riser, 1.05), (h_riser, top), (pad_x, top), (pad_x, G2_STUB))
-    cell.wire("metal2", 0.20, (h_n, 2.6), (h_n, 5.4), (pad_x, 5.4), (pad_x, PAD_B))
+    # Metal2 stays clear of the pins' landings: H rises left of the S pin and
+    # H_N crosses row 1 below the CI, CO and A pins
+    h_riser, h_top, h_n_track = 0.40, 6.6, 4.88
+    cell.via1(h_riser, 5.0)
+    cell.wire("metal1", 0.16, (h_riser, 5.0), (sum_left, 5.0))
+    cell.wire("metal2", 0.20, (m_row0, 1.05), (h_riser, 1.05), (h_riser, h_top), (pad_x, h_top), (pad_x, G2_STUB))
+    cell.wire("metal2", 0.20, (h_n, 2.6), (h_n, h_n_track), (pad_x, h_n_track), (pad_x, PAD_B))
+    cell.wire("metal2", 0.20, (sum_right, h_n_track), (sum_right, 5.4))
     cell.wire("metal2", 0.20, (a_pad, 2.6), (a_pad, 3.78), (right, 3.78), (right, 4.40))
     cell.wire("metal2", 0.20, (a_right0, 2.2), (a_right0, 3.78))
     place.check_all_placed()

@@ -6,9 +6,9 @@ SOURCES := $(wildcard sprat/*.py sprat/cells/*.py cells/*/*.cdl cells/*/cell.tom
 
 export PDK := ihp-sg13g2
 
-.PHONY: all layouts views test unit signoff template update-views review study sizing deck clean
+.PHONY: all layouts views test unit signoff template update-views review study sizing deck block clean
 
-all: layouts views study
+all: layouts views study block
 
 # ------------------------------------------------------------------------------
 # Build
@@ -46,6 +46,23 @@ signoff: all
 
 review:
 	$(PYTHON) -m sprat.review
+
+# ------------------------------------------------------------------------------
+# Routed block
+# ------------------------------------------------------------------------------
+
+BLOCK := build/block/sprat_block.gds
+
+block: $(BLOCK)
+$(BLOCK): build/gds/.stamp $(wildcard block/*.v block/*.sdc block/*.tcl block/*.py lef/*.lef lib/*.lib) sprat/block.py
+	@start=$$(date +%s); mkdir -p build/block; \
+	$(PYTHON) -m sprat.block block/sprat_block.v || exit 1; \
+	if ! BLOCK_OUT=build/block openroad -exit -no_init block/sprat_block.tcl > build/block/openroad.log 2>&1; then \
+	  tail -20 build/block/openroad.log; echo "block: openroad failed, see build/block/openroad.log"; exit 1; \
+	fi; \
+	$(PYTHON) block/stream.py build/block/sprat_block.def $@ || exit 1; \
+	$(PYTHON) -m sprat.block build/block/sprat_block.v || exit 1; \
+	echo "=== block: $$(( $$(date +%s) - start )) s"
 
 # ------------------------------------------------------------------------------
 # Adder study

@@ -85,9 +85,11 @@ The findings below were raised against the plan before any design work.
      - low
      - Pins follow the tech LEF's 0.48 um grid; the block makes its tracks
        from the tech LEF.
-     - ``tests/test_checks.py``: every signal pin of both LEFs holds a Via1
-       Metal1 landing centred on a 0.48 um grid line. The block's tracks:
-       ``plan:block:routed``.
+     - ``tests/test_checks.py``: every signal pin of every LEF holds a Via1
+       Metal1 landing centred on a 0.48 um grid line. The block makes its
+       tracks with ``make_tracks`` from the tech LEF's pitches
+       (``block/sprat_block.tcl``), and its router reached every pin of the
+       five cells (``block/README.md``).
    * - DR-8
      - The dual-rail XOR's energy leaves out making its complements.
      - low
@@ -176,8 +178,9 @@ a first study run, and worked on schematic netlists.
        the drivers' charge into every pin of every cell
        (``doc/study.rst``), which stands in for Liberty's pin capacitance at
        pass-through pins. The datasheet ratio waits for the Liberty tables
-       (``plan:view:pass_through``), and the block rule for the block
-       (``plan:check:block``).
+       (``plan:view:pass_through``). The block check (``python -m
+       sprat.block``, ``tests/test_block.py``) holds the routed block to the
+       rule that every pass-through input is driven by a restoring output.
    * - DR-10
      - The macro's characterisation overruns the budget, and a side-state
        probe over 2^16 states cannot run.

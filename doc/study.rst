@@ -441,26 +441,26 @@ both bars (ha16s-ef missed S by under 1 ps), and the chosen ha16s-ff spends
 ================================
 
 The tables in this section are from ``make study`` (``python -m
-sprat.study``, then ``python -m sprat.study report``) at commit 9fd0ede.
+sprat.study``, then ``python -m sprat.study report``) at commit 71323ea.
 Every cell of the bench, the sprat adders included, is the netlist that
 ``signoff extract`` writes from its layout.
 
 The full adders are compared below. The same deck, run by ``signoff run
-signoff/sprat.toml`` at commit 9fd0ede, gave ``energy_ratio`` = 1.3684, so
+signoff/sprat.toml`` at commit 71323ea, gave ``energy_ratio`` = 1.3320, so
 the hybrid adder misses the specification's 0.999 and the stretch row's 0.75.
 
 =================  ======  ==========  ========  ========  =============  ==========  ======
 cell               own fJ  drivers fJ  total fJ  loads fJ  worst ps       glitches    PDP fJ
 =================  ======  ==========  ========  ========  =============  ==========  ======
-sprat_fa_hyb_1     1169    979         2148      958       S 508, CO 445  S 9, CO 12  6.06
+sprat_fa_hyb_1     1131    960         2090      929       S 490, CO 426  S 8, CO 12  5.69
 sprat_fa_mirror_1  1180    390         1569      554       S 369, CO 245  S 0, CO 0   3.22
 study_kit_fa       2176    671         2847      601       S 270, CO 259  S 14, CO 4  4.27
 =================  ======  ==========  ========  ========  =============  ==========  ======
 
-The ratios are 1.368 for the hybrid adder over the mirror adder, 0.755 for the
+The ratios are 1.332 for the hybrid adder over the mirror adder, 0.734 for the
 hybrid adder over the kit composite and 0.551 for the mirror adder over the
 kit composite. Both sprat adders are slower than the kit composite, on S by
-238 and 99 ps, and the hybrid adder's outputs glitched 21 times.
+220 and 99 ps, and the hybrid adder's outputs glitched 20 times.
 
 4.1 Schematics and layouts
 --------------------------
@@ -483,11 +483,11 @@ was 0.976.
      - Extracted worst S, CO ps
    * - sprat_fa_hyb_1
      - 1257
-     - 2148
+     - 2090
      - 578
-     - 979
+     - 960
      - 269, 232
-     - 508, 445
+     - 490, 426
    * - sprat_fa_mirror_1
      - 1288
      - 1569
@@ -503,13 +503,13 @@ was 0.976.
      - 135, 112
      - 146, 114
 
-The hybrid adder gains 891 fJ from its layout and the mirror adder 281 fJ.
+The hybrid adder gains 833 fJ from its layout and the mirror adder 281 fJ.
 The sizes were chosen on schematics, where no wiring loads a node, and the
 hybrid adder was sized to the smallest devices of the list. In its extracted
 netlist H and H_N each carry about 4 fF of wiring (Metal2 across both rows
 and the poly of the gate crossings between its transmission gates), which
 0.15 um devices charge and which A and CI charge through the open gates. Its
-drivers' share rose by 401 fJ, the slow H and H_N let both muxes conduct at
+drivers' share rose by 382 fJ, the slow H and H_N let both muxes conduct at
 once, and the glitches on S and CO follow. The mirror adder keeps its series
 nodes in uncontacted diffusion and runs its wiring in Metal1 and poly in 10
 sites, against 13 for the hybrid adder.
@@ -529,7 +529,7 @@ behind the open gate, up to the load on the output.
    * - Cell
      - Charge a pin (fC)
    * - sprat_fa_hyb_1
-     - A 515.0, B 53.9, CI 246.6
+     - A 497.9, B 53.9, CI 247.9
    * - sprat_fa_mirror_1
      - A 116.3, B 124.2, CI 84.4
    * - study_kit_fa
@@ -594,14 +594,14 @@ The S matrix of sprat_fa_hyb_1 is below, in ps.
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 from  000  001  010  011  100  101  110  111
 ====  ===  ===  ===  ===  ===  ===  ===  ===
-000   *    131  228  NA   327  NA   NA   129
-001   207  *    NA   421  NA   502  198  NA
-010   462  NA   *    236  NA   230  329  NA
-011   NA   471  213  *    243  NA   NA   366
-100   474  NA   NA   238  *    236  360  NA
-101   NA   484  210  NA   226  *    NA   394
-110   NA   121  224  NA   321  NA   *    131
-111   284  NA   NA   428  NA   508  188  *
+000   *    131  223  NA   320  NA   NA   130
+001   209  *    NA   404  NA   483  200  NA
+010   444  NA   *    237  NA   230  318  NA
+011   NA   448  213  *    243  NA   NA   351
+100   457  NA   NA   239  *    237  350  NA
+101   NA   462  210  NA   226  *    NA   378
+110   NA   122  220  NA   316  NA   *    131
+111   285  NA   NA   411  NA   490  189  *
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 
 The CO matrix of sprat_fa_hyb_1 is below, in ps.
@@ -609,14 +609,14 @@ The CO matrix of sprat_fa_hyb_1 is below, in ps.
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 from  000  001  010  011  100  101  110  111
 ====  ===  ===  ===  ===  ===  ===  ===  ===
-000   *    NA   NA   268  NA   148  120  132
-001   NA   *    NA   272  NA   130  158  119
-010   NA   NA   *    138  NA   142  417  305
-011   93   357  94   *    93   NA   NA   NA
-100   NA   NA   NA   147  *    139  445  324
-101   94   372  96   NA   94   *    NA   NA
-110   121  144  312  NA   445  NA   *    NA
-111   165  129  270  NA   392  NA   NA   *
+000   *    NA   NA   262  NA   152  120  134
+001   NA   *    NA   267  NA   131  159  119
+010   NA   NA   *    139  NA   143  397  289
+011   94   344  94   *    93   NA   NA   NA
+100   NA   NA   NA   149  *    140  425  308
+101   95   359  97   NA   94   *    NA   NA
+110   122  146  298  NA   426  NA   *    NA
+111   168  129  255  NA   374  NA   NA   *
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 
 The S matrix of sprat_fa_mirror_1 is below, in ps.
@@ -728,17 +728,17 @@ from  00  01  10  11
 
 The tables below are from ``python -m sprat.study --corner ss`` (every cell
 extracted) and ``python -m sprat.study --corner ss --mode schematic`` (every
-cell under test as a schematic), both at commit 9fd0ede. After extraction
-the ratio of the hybrid adder to the mirror adder is 1.391, against 0.986 on
+cell under test as a schematic), both at commit 71323ea. After extraction
+the ratio of the hybrid adder to the mirror adder is 1.353, against 0.986 on
 the schematics. Both adders were sized at tt, and at ss both are slower on S
-than the kit composite: 936 and 680 ps against 427 ps.
+than the kit composite: 902 and 680 ps against 427 ps.
 
 The first group of tables has every cell extracted.
 
 =================  ======  ==========  ========  ========  =============  ==========  ======
 cell               own fJ  drivers fJ  total fJ  loads fJ  worst ps       glitches    PDP fJ
 =================  ======  ==========  ========  ========  =============  ==========  ======
-sprat_fa_hyb_1     937     778         1715      738       S 936, CO 816  S 9, CO 12  8.92
+sprat_fa_hyb_1     907     762         1669      719       S 902, CO 780  S 8, CO 12  8.36
 sprat_fa_mirror_1  927     306         1233      439       S 680, CO 401  S 0, CO 0   4.66
 study_kit_fa       1728    521         2249      476       S 427, CO 414  S 14, CO 4  5.33
 =================  ======  ==========  ========  ========  =============  ==========  ======
@@ -822,8 +822,8 @@ sg13g2_inv_1 with 50 fF on its input and 200 fF on its output.
 ==========
 
 The specification row ``hybrid_energy`` asks for an energy ratio of at most
-0.999 at tt, judged on extracted netlists. The layouts give 1.368, so the row
-is missed by 37 %, and the stretch row (0.75) by more. Both are rows of
+0.999 at tt, judged on extracted netlists. The layouts give 1.332, so the row
+is missed by 33 %, and the stretch row (0.75) by more. Both are rows of
 ``signoff/pending``. On the schematics the ratio was 0.976, and the loss
 comes from the hybrid adder's wiring and diffusion, which the sizing search
 never saw (section 4.1). Both full adders are also slower than the kit

@@ -18,7 +18,7 @@ The library is built and tested with two commands.
 
 | Command | Result |
 |---------|--------|
-| `make` | device cells, layouts (`build/gds`), LEF (`build/lef`), Liberty (`build/lib`) and the study at tt (`build/study`) |
+| `make` | device cells, layouts (`build/gds`), LEF (`build/lef`), Liberty (`build/lib`), the study at tt (`build/study`) and the routed block (`build/block`) |
 | `make test` | the unit tests, then `signoff run signoff/sprat.toml` |
 
 `make update-views` copies the built LEF and Liberty over the committed copies
@@ -28,13 +28,14 @@ regenerates `tech/template.csv` from the kit. `make review` runs the review
 benches in `benches/review`. `make study CORNER=ss` runs the adder study at
 the slow corner, `make sizing` runs the search that sized the adders (it takes
 about 40 minutes on 8 cores and is not part of CI), and `make deck` writes the
-study's sign-off deck again.
+study's sign-off deck again. `make block` places and routes the block of `block/`
+beside kit cells with OpenROAD and streams its GDS (`block/README.md`).
 
 ## 2. Cells
 
 The cells built so far are listed below; each folder under `cells/` holds the
 schematic, the cell record (`cell.toml`) and the datasheet. The areas are from
-`signoff run signoff/sprat.toml` at commit 9fd0ede.
+`signoff run signoff/sprat.toml` at commit 71323ea.
 
 | Cell | Function | Transistors | Width (sites) | Area (um2) | Kit cells beside it |
 |------|----------|-------------|---------------|------------|---------------------|
@@ -52,9 +53,10 @@ Liberty. Every body is tied to its rail.
 
 The adders were sized on their schematics by the adder study
 (`doc/study.rst`), which also compares every cell with the kit cells it
-replaces. After extraction the hybrid adder spends 1.37 times the mirror
-adder's energy, and both full adders are slower than the kit composite, so
-the library does not yet meet the target it is built for. These misses, and
+replaces. After extraction the hybrid adder spends 1.33 times the mirror
+adder's energy, and both full adders are slower than the kit composite
+(`make study` at commit 71323ea), so the library does not yet meet the target it
+is built for. These misses, and
 the cells and checks of the plan that are not built yet, are rows of
 `signoff/pending`, which CI prints.
 
@@ -80,7 +82,7 @@ The tools below are used where the machine has them.
 | ngspice 45 | review benches, and sign-off's simulations |
 | netgen | LVS inside sign-off |
 | Yosys 0.69 | the kit composite adder of the study, in a unit test |
-| OpenROAD | the routed block, once it is built |
+| OpenROAD (with the flow scripts' ihp-sg13g2 power grid in `$FLOW_HOME`) | the routed block in `block/` |
 | Python 3.11 with pytest | build scripts and unit tests |
 
 The Python packages come from `pyproject.toml` (`klayout`, and `pytest` for the

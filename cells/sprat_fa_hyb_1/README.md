@@ -102,16 +102,16 @@ carries.
 
 After extraction the cell spends more energy than the mirror adder, so it
 misses the specification's target. The figures below are from `make study`
-at commit 9fd0ede (tt, every cell extracted, nine patterns with the drivers'
+at commit 71323ea (tt, every cell extracted, nine patterns with the drivers'
 share); `doc/study.rst` gives the bench, the matrices and the slow corner.
 
 | Cell | Total energy (fJ) | Worst S, CO (ps) | Glitches S, CO |
 |------|-------------------|------------------|----------------|
-| sprat_fa_hyb_1 | 2148 | 508, 445 | 9, 12 |
+| sprat_fa_hyb_1 | 2090 | 490, 426 | 8, 12 |
 | sprat_fa_mirror_1 | 1569 | 369, 245 | 0, 0 |
 | kit composite | 2847 | 270, 259 | 14, 4 |
 
-The ratio to the mirror adder is 1.368, against 0.976 on the schematics. The
+The ratio to the mirror adder is 1.332, against 0.976 on the schematics. The
 sizes were chosen on schematics, and in the layout H and H_N each carry about
 4 fF of wiring, which the 0.15 um devices and the drivers of A and CI charge
 through the open gates.

@@ -77,6 +77,6 @@ carries.
 
 After extraction, at tt, the cell spends 1569 fJ over the nine patterns with
 the drivers' share (1288 fJ on the schematic), with worst delays of 369 ps
-on S and 245 ps on CO and no glitch (`make study` at commit 9fd0ede;
+on S and 245 ps on CO and no glitch (`make study` at commit 71323ea;
 `doc/study.rst`). The kit composite adder spends 2847 fJ but is faster, at
 270 ps on S and 259 ps on CO.

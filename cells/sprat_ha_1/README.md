@@ -83,6 +83,6 @@ carries.
 After extraction, at tt, the cell spends 2171 fJ over the twelve vector pairs
 and nine patterns with the drivers' share, against 1699 fJ for
 sg13g2_xor2_1 beside sg13g2_and2_1 (28 % more), with worst delays of 146 ps
-on S and 114 ps on CO against 133 ps and 115 ps (`make study` at commit 9fd0ede;
+on S and 114 ps on CO against 133 ps and 115 ps (`make study` at commit 71323ea;
 `doc/study.rst`). It is larger and spends more than the kit cells it
 replaces, which is a row of `signoff/pending`.

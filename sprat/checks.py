@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from sprat import cdl
 from sprat.build import BUILD
 from sprat.devices import MODELS
 from sprat.gds import read_cell
@@ -94,42 +95,17 @@ def off_grid_pins(lef_path):
 # ------------------------------------------------------------------------------
 
 def mos_devices(cdl_text, cell, source="CDL"):
-    """(ports, [(name, drain, gate, source, bulk, model, w, l)]) of a CDL subcircuit."""
-    match = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ENDS", cdl_text, re.S | re.M | re.I)
-    if not match:
-        raise CheckError(f"{source}: no .SUBCKT {cell}")
-    ports = match.group(1).split()
-    devices = []
-    for line in match.group(2).splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        unparsed = CheckError(f"{source}: unparsed line in {cell}: {line.strip()}")
-        if not words[0].upper().startswith("M") or len(words) < 6 or words[5] not in MODELS.values():
-            raise unparsed
-        values = {}
-        for word in words[6:]:
-            key, _, value = word.partition("=")
-            if key.lower() not in ("m", "w", "l", "ng") or not value:
-                raise unparsed
-            values[key.lower()] = value
-        for key in ("m", "ng"):
-            if values.get(key, "1") != "1":
-                raise CheckError(f"{source}: {key}={values[key]} in {cell} is not supported: {line.strip()}")
-        sizes = []
-        for key in ("w", "l"):
-            size = re.fullmatch(r"(\d+(?:\.\d*)?|\.\d+)u", values.get(key, ""))
-            if not size:
-                raise unparsed
-            sizes.append(float(size.group(1)))
-        devices.append((*words[:6], *sizes))
-    return ports, devices
+    """(ports, {instance: Mos}) of a CDL subcircuit, read by the schematic reader of the build."""
+    try:
+        return cdl.parse(cdl_text, cell, source)
+    except cdl.CdlError as error:
+        raise CheckError(str(error)) from None
 
 
 def gate_nets(cdl_text, cell, source="CDL"):
     """Inner nets that drive a MOS gate, from a CDL subcircuit."""
     ports, devices = mos_devices(cdl_text, cell, source)
-    return sorted({device[2] for device in devices} - set(ports))
+    return sorted({device.gate for device in devices.values()} - set(ports))
 
 
 def read_text(path):
@@ -143,8 +119,8 @@ def spice_netlist(cell, ports, devices):
     """Netlist of the parsed subcircuit, read back by KLayout's SPICE reader."""
     # m and ng are checked to be 1 and left out for the reader
     lines = [f".SUBCKT {cell} {' '.join(ports)}"]
-    lines += [f"{name} {drain} {gate} {source} {bulk} {model} w={w}u l={l}u"
-              for name, drain, gate, source, bulk, model, w, l in devices]
+    lines += [f"{name} {mos.drain} {mos.gate} {mos.source} {mos.bulk} {mos.model} w={mos.w}u l={mos.l}u"
+              for name, mos in devices.items()]
     lines += [".ENDS", ""]
     netlist = db.Netlist()
     with tempfile.TemporaryDirectory() as folder:
@@ -278,7 +254,8 @@ def label_faults(cdl_path, gds_path, cell_name):
         return [f"{cell_name}: layout does not match the schematic: {reason}" for reason in mismatches(lvs.xref())]
 
     # each label against its partner net; the reader turns names to upper case
-    spelling = {name.upper(): name for name in ports + [net for device in devices for net in device[1:5]]}
+    spelling = {name.upper(): name for name in ports + [net for mos in devices.values()
+                                                        for net in (mos.drain, mos.gate, mos.source, mos.bulk)]}
     faults = []
     named = set()
     for text, point in labels:

@@ -2,9 +2,8 @@
 # strip.py: diffusion strips of shared source and drain
 # ------------------------------------------------------------------------------
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from sprat import cdl
+from sprat import cdl, records
 
 GATE = 0.13
 CONT = 0.16
@@ -93,7 +92,7 @@ class Placer:
 
     def __init__(self, cell, cdl_path=None):
         self.cell = cell
-        cdl_path = cdl_path or Path("cells") / cell.name / f"{cell.name}.cdl"
+        cdl_path = cdl_path or records.CELLS_DIR / cell.name / f"{cell.name}.cdl"
         self.ports, self.devices = cdl.read(cdl_path, cell.name)
         self.placed = {}
 

@@ -53,6 +53,14 @@ def drop(cell, node, y):
     cell.metal(node.x - TRACK, min(ys), node.x + TRACK, max(ys))
 
 
+def join_pair(cell, band, net, y):
+    """The two contacted nodes of net in a strip, dropped onto one track at y."""
+    first, second = band.node(net, 0), band.node(net, 1)
+    drop(cell, first, y)
+    drop(cell, second, y)
+    track(cell, y, first.x - TRACK, second.x + TRACK)
+
+
 def cut(cell, x, y, along="x"):
     """Poly contact whose Metal1 pad is stretched only along one axis."""
     cell.poly_contact(x, y, metal=(0.05, 0) if along == "x" else (0, 0.05))
@@ -103,11 +111,8 @@ def lower_row(cell, n0, p0):
     top, bottom = n0.gate("MN0").y1, p0.gate("MP0").y0
 
     # N1 and P1 pairs
-    for band, net, y in ((n0, "N1", N1_Y), (p0, "P1", P1_Y)):
-        first, second = band.node(net, 0), band.node(net, 1)
-        drop(cell, first, y)
-        drop(cell, second, y)
-        track(cell, y, first.x - TRACK, second.x + TRACK)
+    join_pair(cell, n0, "N1", N1_Y)
+    join_pair(cell, p0, "P1", P1_Y)
 
     # CO_N from both drains onto the inverter gate
     inverter_n, inverter_p = gate_x(n0, "MN12"), gate_x(p0, "MP12")
@@ -153,11 +158,8 @@ def upper_row(cell, n1, p1):
     bottom, top = p1.gate("MP5").y1, n1.gate("MN5").y0
 
     # N3 and P3 pairs
-    for band, net, y in ((n1, "N3", N3_Y), (p1, "P3", P3_Y)):
-        first, second = band.node(net, 0), band.node(net, 1)
-        drop(cell, first, y)
-        drop(cell, second, y)
-        track(cell, y, first.x - TRACK, second.x + TRACK)
+    join_pair(cell, n1, "N3", N3_Y)
+    join_pair(cell, p1, "P3", P3_Y)
 
     # S_N from both drains onto the inverter gate. The PMOS side climbs over
     # the tall VDD pad of the inverter, and the two sides meet over the gate,

@@ -1,12 +1,8 @@
 # ------------------------------------------------------------------------------
 # tg.py: shared transmission-gate pair and upper-row inverter
 # ------------------------------------------------------------------------------
-from pathlib import Path
-
-from sprat import cdl
+from sprat import cdl, records
 from sprat.devices import Device
-
-ROOT = Path(__file__).resolve().parents[2]
 
 PITCH = 0.255
 N_Y, P_Y = 0.85, 2.56
@@ -19,7 +15,7 @@ HIGH = (1.73, 1.88)
 
 def sized(name):
     """Device cell of each transistor of the cell's schematic, by instance name."""
-    _, transistors = cdl.read(ROOT / "cells" / name / f"{name}.cdl", name)
+    _, transistors = cdl.read(records.CELLS_DIR / name / f"{name}.cdl", name)
     return {instance: Device(mos.kind, mos.w, mos.l) for instance, mos in transistors.items()}
 
 

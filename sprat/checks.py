@@ -104,7 +104,10 @@ def mos_devices(cdl_text, cell, source="CDL"):
 
 def gate_nets(cdl_text, cell, source="CDL"):
     """Inner nets that drive a MOS gate, from a CDL subcircuit."""
-    ports, devices = mos_devices(cdl_text, cell, source)
+    return inner_gates(*mos_devices(cdl_text, cell, source))
+
+
+def inner_gates(ports, devices):
     return sorted({device.gate for device in devices.values()} - set(ports))
 
 
@@ -270,7 +273,7 @@ def label_faults(cdl_path, gds_path, cell_name):
             faults.append(f"{where} is on net {spelling[partner.name.upper()]}")
         else:
             named.add(text)
-    faults += [f"{cell_name}: gate net {net} has no label" for net in gate_nets(cdl_text, cell_name)
+    faults += [f"{cell_name}: gate net {net} has no label" for net in inner_gates(ports, devices)
                if net not in named]
     return faults
 

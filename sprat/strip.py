@@ -4,9 +4,9 @@
 from dataclasses import dataclass, field
 
 from sprat import cdl, records
+from sprat.layout import CONT
 
 GATE = 0.13
-CONT = 0.16
 CONT_ACTIV = 0.07          # Cnt.c
 CONT_GATE = 0.11           # Cnt.f
 GATE_SPACE = 0.18          # Gat.b
@@ -14,7 +14,6 @@ POLY_ACTIV = 0.07          # poly over field to Activ
 ENDCAP = 0.18              # Gat.c
 CONT_PITCH = 0.34
 PAD = 0.13                 # half width of a contact's Metal1 pad
-PAD_END = 0.05             # M1.c1
 
 # Activ edge of each band and the direction the devices grow from it: NMOS
 # gates 0.30 um from the tap pSD (pSD.j), PMOS gates 0.30 um inside the row's
@@ -43,8 +42,7 @@ class Node:
 
     def pad(self):
         """Metal1 pad over the contacts as (x0, y0, x1, y1)."""
-        ys = [y for y in self.contacts]
-        return (self.x - PAD, min(ys) - PAD, self.x + PAD, max(ys) + PAD)
+        return (self.x - PAD, min(self.contacts) - PAD, self.x + PAD, max(self.contacts) + PAD)
 
 
 @dataclass
@@ -59,12 +57,10 @@ class Gate:
 class Strip:
     """One run of Activ: nodes and gates left to right."""
 
-    def __init__(self, band, nodes, gates, edge, direction):
+    def __init__(self, band, nodes, gates):
         self.band = band
         self.nodes = nodes
         self.gates = gates
-        self.edge = edge
-        self.direction = direction
 
     def gate(self, name):
         for gate in self.gates:
@@ -158,7 +154,7 @@ class Placer:
             after.x = x
 
         self._draw(kind, edge, direction, nodes, gates)
-        return Strip(band, nodes, gates, edge, direction)
+        return Strip(band, nodes, gates)
 
     @staticmethod
     def _reach(node, width):

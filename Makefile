@@ -6,9 +6,10 @@ SOURCES := $(wildcard sprat/*.py sprat/cells/*.py cells/*/*.cdl cells/*/cell.tom
 
 export PDK := ihp-sg13g2
 
-.PHONY: all layouts views test unit signoff template update-views review study sizing deck block clean
+.PHONY: all layouts lef extract characterise liberty views test unit signoff template update-views \
+        datasheets review study sizing deck block clean
 
-all: layouts views study block
+all: layouts views block
 
 # ------------------------------------------------------------------------------
 # Build
@@ -19,15 +20,41 @@ build/gds/.stamp: $(SOURCES)
 	$(PYTHON) -m sprat.build
 	touch $@
 
-views: layouts
+lef: layouts
 	$(PYTHON) -m sprat.views --out build/lef
+
+views: lef liberty
+
+# ------------------------------------------------------------------------------
+# Extraction and characterisation
+# ------------------------------------------------------------------------------
+
+extract: build/extracted/.stamp
+build/extracted/.stamp: build/gds/.stamp
+	signoff extract signoff/sprat.toml
+	touch $@
+
+characterise: build/characterise/.stamp
+build/characterise/.stamp: build/extracted/.stamp sprat/characterise.py signoff/sprat.limits.toml
+	@start=$$(date +%s); $(PYTHON) -m sprat.characterise --no-extract || exit 1; \
+	echo "=== characterise: $$(( $$(date +%s) - start )) s"
+	touch $@
+
+liberty: characterise
 	$(PYTHON) -m sprat.liberty --out build/lib
+	$(PYTHON) -m sprat.verilog --lib build/lib/sprat_tt_1p20V_25C.lib --out build/verilog
 
 # committed copies of the generated views
 update-views: views
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
-	$(PYTHON) -m sprat.verilog --out verilog
+	cp build/verilog/*.v verilog/
+
+# generated sections of the datasheets, from the committed Liberty and the pass-through bench
+datasheets:
+	signoff extract signoff/sprat.toml sg13g2_inv_1
+	$(PYTHON) -m sprat.passthrough --corner tt
+	$(PYTHON) -m sprat.datasheet --passthrough build/passthrough/tt/results.json
 
 template:
 	$(PYTHON) -m sprat.template

@@ -29,9 +29,11 @@ The findings below were raised against the plan before any design work.
      - high
      - One table an arc at the slowest side state, stop time from slew and
        load, tt and ss in CI, budgets as transient counts.
-     - ``.ci/run`` prints the wall time of each stage (install, build, unit,
-       signoff, test). The characterisation budget is measured once the
-       characteriser exists (``plan:view:liberty_tables``).
+     - ``.ci/run`` prints the wall time of each stage, and ``make`` prints
+       the characterisation's own. ``python -m sprat.characterise`` writes
+       one 7 x 7 table an arc and output edge, 3 x 3 ``when`` tables only
+       where the fastest side state differs, and the transient count and
+       seconds of every run into its results (README, section 4).
    * - DR-2
      - The full-swing bench cannot catch the mux PMOS-loss fault, because Y
        drives no gate inside the cell and inner nets cannot be probed under a
@@ -61,9 +63,13 @@ The findings below were raised against the plan before any design work.
      - Characterise as sign-off defines; where its comparison cannot serve, a
        'tool:' row says what was seen and the study's driver-side figures
        stand in.
-     - The study bench reports the drivers' energy and charge into every pin
-       (``doc/study.rst``, section 4), which stand in at pass-through pins.
-       The Liberty tables are not built (``plan:view:liberty_tables``).
+     - Pass-through pins are characterised as sign-off defines capacitance
+       and energy. Its arcs check passed every capacitance and energy item of
+       the five cells at tt and ss (``signoff run``, README section 4), so no
+       'tool:' row stands. The pin capacitance is the mean over side states
+       (sprat_mux2_tg_1 D0 4.4 fF at tt, where sign-off's states give 2.1 to
+       6.8 fF). The study bench still reports the drivers' energy and charge
+       into every pin (``doc/study.rst``, section 4).
    * - DR-5
      - Eight pass-gate carry stages miss the 5 ns window at ss.
      - medium
@@ -76,9 +82,13 @@ The findings below were raised against the plan before any design work.
      - medium
      - Windows from slew and load, one tagged line a point, a missing or
        unparsed value fails, a test plants a short window.
-     - The review runner ``sprat/review.py`` already fails on a missing,
-       repeated or unparsed figure (``tests/test_review.py``). The
-       characteriser is not built: ``plan:check:characteriser``.
+     - The characteriser sizes each window from its probe, prints one tagged
+       line a point and fails on a missing, repeated, short or unparsed line,
+       and on a supply that has not settled before the last tenth of the
+       window (``tests/test_characterise.py``, which plants a 40 ps window on
+       the mirror adder's CO into 0.3 pF). The shared runner
+       ``sprat/spice.py`` fails on a missing or unparsed figure
+       (``tests/test_spice.py``).
    * - DR-7
      - No single Metal2 track grid holds the pins (tech LEF 0.48 um against
        the flow's 0.42 um).
@@ -129,7 +139,8 @@ cases held.
      - A rise to CO rise took 198 ps with B = 1, CI = 0 and 30 ps with B = 0,
        CI = 1 (319 and 50 ps at ss).
      - Each arc also gets its fastest side state under a ``when`` condition
-       (``plan:view:liberty_hold_arcs``).
+       (``python -m sprat.characterise``; the slowest and fastest states are
+       picked in both orders in ``tests/test_characterise.py``).
    * - R-3
      - A full-swing check that visits each vector once, in Gray order, passes
        an adder whose carry gate from A has no PMOS.
@@ -145,9 +156,10 @@ cases held.
        delays, and nothing stops synthesis from chaining them.
      - Four sprat_mux2_tg_1 chained through D0 took 203 ps (rise) and 170 ps
        (fall), against 106 and 107 ps for four single stages.
-     - Still open (``plan:view:pass_through``): restoring row versions, or
-       ``dont_use`` on the pass-through cells with each macro characterised
-       as a whole, come with the Liberty tables.
+     - The pass-through cells carry ``dont_use`` in both Liberty files, and
+       their datasheets give the real over summed delay. The restoring
+       version sprat_fa_hyb_2 and the macro are not built
+       (``plan:view:pass_through``, ``plan:macro:sprat_rca8``).
 
 3. Review of the changes after the first cells
 ==============================================
@@ -174,11 +186,14 @@ a first study run, and worked on schematic netlists.
        signed off by Liberty alone.
      - The Liberty of sprat_mux2_tg_1, sprat_xnor2_hyb_1 and sprat_fa_hyb_1
        carries ``dont_use : true``, written from the pass-through outputs of
-       each cell record (``tests/test_views.py``). The study bench reports
+       each cell record (``tests/test_liberty.py``). The study bench reports
        the drivers' charge into every pin of every cell
        (``doc/study.rst``), which stands in for Liberty's pin capacitance at
-       pass-through pins. The datasheet ratio waits for the Liberty tables
-       (``plan:view:pass_through``). The block check (``python -m
+       pass-through pins. Each pass-through datasheet gives the ratio behind
+       one sg13g2_inv_1 at 10, 100 and 300 fF (``python -m sprat.passthrough
+       --corner tt``): 1.44 to 2.03 for the mux, 1.01 to 1.35 for A and 1.19
+       to 1.23 for CI of the hybrid adder, and 0.95 to 1.00 for A of the
+       XNOR, whose slowest table already covers it. The block check (``python -m
        sprat.block``, ``tests/test_block.py``) holds the routed block to the
        rule that every pass-through input is driven by a restoring output.
    * - DR-10

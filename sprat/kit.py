@@ -46,3 +46,16 @@ def stdcell_gds(kit=KIT):
 
 def magicrc(kit=KIT):
     return kit_file("libs.tech/magic/ihp-sg13g2.magicrc", kit)
+
+
+# Liberty file of the kit's stdcells at a process, supply and temperature
+LIBERTY_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
+
+
+def stdcell_liberty(process, vdd, temp, kit=KIT):
+    if process not in LIBERTY_PROCESS:
+        raise KitError(f"the kit has no stdcell Liberty for process {process}")
+    volts = f"{vdd:.2f}".replace(".", "p")
+    temperature = f"{temp:g}".replace("-", "m")
+    name = f"sg13g2_stdcell_{LIBERTY_PROCESS[process]}_{volts}V_{temperature}C.lib"
+    return kit_file(f"libs.ref/sg13g2_stdcell/lib/{name}", kit)

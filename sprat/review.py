@@ -2,27 +2,20 @@
 # review.py: runs the review decks and collects their figures
 # ------------------------------------------------------------------------------
 import argparse
-import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sprat import kit
+from sprat import corners, kit, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "review"
 BUILD = ROOT / "build" / "review"
 INCLUDES = ("sprat_cells.sp",)
 WORKERS = 4
-
-CORNERS = {
-    "tt": {"models": "mos_tt", "supply": "1.20", "temperature": "25"},
-    "ss": {"models": "mos_ss", "supply": "1.08", "temperature": "125"},
-}
 
 CASES = {
     "case1_sum_load":   ("tt",),
@@ -31,9 +24,6 @@ CASES = {
     "case4_mux_chain":  ("tt",),
 }
 
-SPICEINIT_EXTRA = "\n* review runs\nset num_threads=1\nset rndseed=1\n"
-
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(.*?)\s*$")
 PRINT_LINE = re.compile(r"^\s*print\s+([A-Za-z]\w*)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -48,38 +38,26 @@ def expected_figures(deck_text):
     return names
 
 
-def parse_figures(output, expected, label="ngspice"):
-    wanted = set(expected)
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise ReviewError(f"{label}: figure '{name}' printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ReviewError(f"{label}: figure '{name}' is not a number: '{text}'") from None
-        if not math.isfinite(value):
-            raise ReviewError(f"{label}: figure '{name}' is {text}")
-        found[name] = value
+def corner_names():
+    try:
+        return corners.names()
+    except corners.CornerError as error:
+        raise ReviewError(str(error)) from None
 
-    missing = [name for name in expected if name not in found]
-    if missing:
-        raise ReviewError(f"{label}: missing figures: {', '.join(missing)}")
-    return {name: found[name] for name in expected}
+
+def find_corner(name):
+    try:
+        return corners.get(name)
+    except corners.CornerError as error:
+        raise ReviewError(str(error)) from None
 
 
 def set_corner(deck_text, corner):
-    if corner not in CORNERS:
-        raise ReviewError(f"unknown corner '{corner}'")
-    values = CORNERS[corner]
+    chosen = find_corner(corner)
     rules = (
-        (r"^\.lib cornerMOSlv\.lib mos_\w+$", f".lib cornerMOSlv.lib {values['models']}"),
-        (r"^\.param supply = \S+$", f".param supply = {values['supply']}"),
-        (r"^\.temp \S+$", f".temp {values['temperature']}"),
+        (r"^\.lib cornerMOSlv\.lib mos_\w+$", f".lib cornerMOSlv.lib {chosen.models}"),
+        (r"^\.param supply = \S+$",          f".param supply = {chosen.vdd:.2f}"),
+        (r"^\.temp \S+$",                    f".temp {chosen.temp:g}"),
     )
     for pattern, line in rules:
         deck_text, count = re.subn(pattern, line, deck_text, flags=re.MULTILINE)
@@ -88,61 +66,45 @@ def set_corner(deck_text, corner):
     return deck_text
 
 
-def find_ngspice(ngspice):
-    binary = shutil.which(ngspice)
-    if binary is None:
-        raise ReviewError(f"ngspice not found: '{ngspice}' is not an executable on PATH")
-    return binary
-
-
-def run_ngspice(binary, deck_name, folder, label):
-    """Runs one deck in batch in its folder, keeps both logs, and returns standard output."""
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        [binary, "-b", deck_name], cwd=folder, env=env, capture_output=True, text=True
-    )
-    (folder / "stdout.log").write_text(result.stdout)
-    (folder / "stderr.log").write_text(result.stderr)
-    if result.returncode != 0:
-        tail = "\n".join(result.stderr.strip().splitlines()[-5:])
-        raise ReviewError(f"{label}: ngspice exited {result.returncode} in {folder}\n{tail}")
-    return result.stdout
-
-
 def run_case(case, corner, build=BUILD, decks=DECKS, ngspice="ngspice", spiceinit=None):
     label = f"{case} {corner}"
-    binary = find_ngspice(ngspice)
+    try:
+        spice.find_ngspice(ngspice)
+    except spice.SpiceError as error:
+        raise ReviewError(str(error)) from None
     deck = decks / f"{case}.sp"
     if not deck.is_file():
         raise ReviewError(f"{label}: deck missing: {deck}")
-    if spiceinit is None:
-        spiceinit = kit.kit_file("libs.tech/ngspice/.spiceinit")
+    deck_text = deck.read_text()
+    text = set_corner(deck_text, corner)
+    expected = expected_figures(deck_text)
 
     # run folder
-    folder = build / case / corner
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(Path(spiceinit).read_text() + SPICEINIT_EXTRA)
-    deck_text = deck.read_text()
-    (folder / deck.name).write_text(set_corner(deck_text, corner))
-    for name in INCLUDES:
-        if (decks / name).is_file():
-            shutil.copy(decks / name, folder / name)
-
-    output = run_ngspice(binary, deck.name, folder, label)
     try:
-        return parse_figures(output, expected_figures(deck_text), label)
-    except ReviewError as error:
+        folder = spice.prepare(build / case / corner, spiceinit)
+        (folder / deck.name).write_text(text)
+        for name in INCLUDES:
+            if (decks / name).is_file():
+                shutil.copy(decks / name, folder / name)
+        output = spice.run(deck.name, folder, label, ngspice)
+    except spice.SpiceError as error:
+        raise ReviewError(str(error)) from None
+
+    try:
+        return spice.parse_figures(output, expected, label)
+    except spice.SpiceError as error:
         raise ReviewError(f"{error}\n  see {folder / 'stderr.log'}") from None
 
 
 def jobs_for(cases, corner=None):
+    known = corner_names()
     jobs = []
     for case in cases:
         if case not in CASES:
             raise ReviewError(f"unknown case '{case}'")
         for each in (corner,) if corner else CASES[case]:
+            if each not in known:
+                raise ReviewError(f"{case}: unknown corner '{each}' (the limits file has {', '.join(known)})")
             jobs.append((case, each))
     return jobs
 
@@ -154,7 +116,7 @@ def run_all(jobs, workers=WORKERS, **options):
         except (ReviewError, kit.KitError, OSError) as error:
             return job, None, str(error)
 
-    with ThreadPoolExecutor(max_workers=min(workers, WORKERS)) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, WORKERS, spice.workers()))) as pool:
         return list(pool.map(attempt, jobs))
 
 
@@ -171,8 +133,14 @@ def format_table(results):
 
 
 def main(argv=None):
+    try:
+        known = corner_names()
+    except ReviewError as error:
+        print(f"review: {error}", file=sys.stderr)
+        return 1
+
     parser = argparse.ArgumentParser(prog="python -m sprat.review")
-    parser.add_argument("--corner", choices=sorted(CORNERS),
+    parser.add_argument("--corner", choices=known,
                         help="run every case at this corner instead of its own")
     parser.add_argument("--case", action="append", choices=sorted(CASES),
                         help="run only this case; may be repeated")
@@ -180,9 +148,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        find_ngspice(args.ngspice)
+        spice.find_ngspice(args.ngspice)
         jobs = jobs_for(args.case or list(CASES), args.corner)
-    except ReviewError as error:
+    except (ReviewError, spice.SpiceError) as error:
         print(f"review: {error}", file=sys.stderr)
         return 1
 

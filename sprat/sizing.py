@@ -7,9 +7,8 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
-from sprat import kit, study
+from sprat import corners, kit, spice, study
 
 BUILD = study.BUILD.parent / "sizing"
 
@@ -276,7 +275,9 @@ def run_candidates(candidates, corner="tt", build=BUILD, workers=None, ngspice="
         except (study.StudyError, kit.KitError, OSError) as error:
             return name, {"error": str(error)}
 
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    # one run folder a worker and one ngspice thread a run, so never more workers than cores
+    cores = spice.workers()
+    with ThreadPoolExecutor(max_workers=min(workers or cores, cores)) as pool:
         return dict(pool.map(attempt, jobs))
 
 
@@ -429,17 +430,27 @@ def _row(name, cell, count, figures, mark):
 
 
 def main(argv=None):
+    try:
+        known = corners.names()
+    except corners.CornerError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+
     parser = argparse.ArgumentParser(prog="python -m sprat.sizing")
-    parser.add_argument("--corner", default="tt", choices=sorted(study.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=known)
     parser.add_argument("--only", action="append", metavar="CANDIDATE",
                         help="run only this candidate (and the kit bars); may be repeated")
     parser.add_argument("--cdl", nargs=2, metavar=("CANDIDATE", "CELL"),
                         help="print the schematic of a candidate as the given cell, and stop")
     parser.add_argument("--report", action="store_true",
                         help="print the candidate table of the last search as reStructuredText, and stop")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=spice.workers(),
+                        help="parallel runs, at most the cores this process may use")
     parser.add_argument("--ngspice", default=os.environ.get("SPRAT_NGSPICE", "ngspice"))
     args = parser.parse_args(argv)
+
+    if args.workers < 1:
+        parser.error(f"--workers must be at least 1, not {args.workers}")
 
     try:
         if args.cdl:
@@ -469,6 +480,7 @@ def main(argv=None):
         note = "" if name == committed else f" (committed schematic: {committed})"
         print(f"{target}: {name or 'no candidate meets the kit delay'}{note}")
     out = BUILD / args.corner / "results.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"chosen": chosen, "results": results}, indent=1) + "\n")
     failed = [name for name, figures in results.items() if "error" in figures]
     for name in failed:

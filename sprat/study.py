@@ -13,18 +13,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from sprat import kit, review
+from sprat import corners, kit, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "study"
 DECK = ROOT / "benches" / "study" / "study.sp"
 WAVES = "study_waves.txt"
 GENERATOR = "python -m sprat.study --deck benches/study/study.sp"
-
-CORNERS = {
-    "tt": {"models": "mos_tt", "vdd": 1.20, "temperature": 25},
-    "ss": {"models": "mos_ss", "vdd": 1.08, "temperature": 125},
-}
 
 # ------------------------------------------------------------------------------
 # Stimulus
@@ -452,44 +447,45 @@ def cells_needed(group):
 # ------------------------------------------------------------------------------
 
 def header(corner):
-    if corner not in CORNERS:
-        raise StudyError(f"unknown corner '{corner}'")
-    values = CORNERS[corner]
-    return "\n".join([f".lib cornerMOSlv.lib {values['models']}",
-                      f".temp {values['temperature']}",
-                      f".param vdd={values['vdd']:.2f}",
-                      ".include cells.spice", ""])
+    try:
+        return corners.get(corner).header() + ".include cells.spice\n"
+    except corners.CornerError as error:
+        raise StudyError(str(error)) from None
+
+
+def corner_names():
+    try:
+        return corners.names()
+    except corners.CornerError as error:
+        raise StudyError(str(error)) from None
 
 
 def parse_figures(output, expected, label="ngspice"):
     """Printed name = number figures; a missing, repeated or garbled one fails."""
     try:
-        return review.parse_figures(output, expected, label)
-    except review.ReviewError as error:
+        return spice.parse_figures(output, expected, label)
+    except spice.SpiceError as error:
         raise StudyError(str(error)) from None
 
 
 def find_ngspice(ngspice="ngspice"):
     try:
-        return review.find_ngspice(ngspice)
-    except review.ReviewError as error:
+        return spice.find_ngspice(ngspice)
+    except spice.SpiceError as error:
         raise StudyError(str(error)) from None
 
 
 def simulate(deck, netlists, corner, folder, ngspice="ngspice"):
     """Runs one deck in its own folder; returns ngspice's standard output."""
-    binary = find_ngspice(ngspice)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    spiceinit = kit.kit_file("libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\n* study runs\nset num_threads=1\n")
-    (folder / "cells.spice").write_text("\n\n".join(netlists) + "\n")
+    find_ngspice(ngspice)
     title, _, body = deck.partition("\n")
-    (folder / "run.sp").write_text(f"{title}\n{header(corner)}{body}")
+    text = f"{title}\n{header(corner)}{body}"
     try:
-        return review.run_ngspice(binary, "run.sp", folder, folder.name)
-    except review.ReviewError as error:
+        folder = spice.prepare(folder)
+        (folder / "cells.spice").write_text("\n\n".join(netlists) + "\n")
+        (folder / "run.sp").write_text(text)
+        return spice.run("run.sp", folder, folder.name, ngspice)
+    except spice.SpiceError as error:
         raise StudyError(str(error)) from None
 
 
@@ -769,11 +765,17 @@ def build_folder(mode):
 
 
 def main(argv=None):
+    try:
+        known = corner_names()
+    except StudyError as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+
     parser = argparse.ArgumentParser(prog="python -m sprat.study")
     parser.add_argument("command", nargs="?", default="run", choices=["run", "post", "report"],
                         help="run: simulate the groups; post: figures of a sign-off run in $SIGNOFF_DIR; "
                              "report: tables of the last run")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=known)
     parser.add_argument("--group", action="append", choices=sorted(GROUPS))
     parser.add_argument("--mode", default="extracted", choices=["extracted", "schematic"],
                         help="netlists of the cells under test (inverters are always extracted)")
@@ -831,7 +833,7 @@ def run(args):
         except (StudyError, kit.KitError, OSError) as error:
             return group, None, str(error)
 
-    with ThreadPoolExecutor(max_workers=max(1, min(len(groups), os.cpu_count() or 1))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(len(groups), spice.workers()))) as pool:
         outcomes = list(pool.map(attempt, groups))
 
     collected = {}

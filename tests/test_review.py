@@ -1,13 +1,15 @@
 # ------------------------------------------------------------------------------
-# test_review.py: parser and runner of the review decks
+# test_review.py: review decks, corners and runner wiring
 # ------------------------------------------------------------------------------
 import re
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from sprat import kit, review
+from sprat import corners, kit, review, sizing, spice, study
+from ngspice_stub import fake_ngspice
 
 DECK = """review test deck
 * corner
@@ -32,11 +34,7 @@ Note: Simulation executed from .control section
 EXPECTED = ["case9_delay_ps", "case9_ratio"]
 
 
-def fake_ngspice(folder, body):
-    script = folder / "fake-ngspice"
-    script.write_text(f"#!{sys.executable}\nimport sys\n{body}\n")
-    script.chmod(0o755)
-    return str(script)
+
 
 
 @pytest.fixture
@@ -44,57 +42,101 @@ def bench(tmp_path):
     decks = tmp_path / "decks"
     decks.mkdir()
     (decks / "case9.sp").write_text(DECK)
+    (decks / "sprat_cells.sp").write_text("* cells\n")
     spiceinit = tmp_path / "spiceinit"
     spiceinit.write_text("* kit init\n")
     return {"decks": decks, "build": tmp_path / "build", "spiceinit": spiceinit}
 
 
-# parser
 
-def test_complete_output_parses():
-    figures = review.parse_figures(OUTPUT, EXPECTED)
-    assert figures == {"case9_delay_ps": pytest.approx(196.6502), "case9_ratio": pytest.approx(6.636339)}
 
+# ------------------------------------------------------------------------------
+# Decks and corners
+# ------------------------------------------------------------------------------
 
 def test_figures_come_from_print_lines():
     assert review.expected_figures(DECK) == EXPECTED
 
 
-def test_missing_value_fails():
-    output = OUTPUT.replace("case9_ratio = 6.636339e+00\n", "")
-    with pytest.raises(review.ReviewError, match="missing figures: case9_ratio"):
-        review.parse_figures(output, EXPECTED)
-
-
-@pytest.mark.parametrize("text", ["1.96x+02", "", "nan", "inf"])
-def test_garbled_value_fails(text):
-    output = OUTPUT.replace("1.966502e+02", text)
-    with pytest.raises(review.ReviewError, match="case9_delay_ps"):
-        review.parse_figures(output, EXPECTED)
-
-
-def test_repeated_value_fails():
-    with pytest.raises(review.ReviewError, match="printed twice"):
-        review.parse_figures(OUTPUT + "case9_ratio = 1.0\n", EXPECTED)
+def test_deck_without_print_fails():
+    with pytest.raises(review.ReviewError, match="prints no figures"):
+        review.expected_figures(DECK.replace("print ", "* "))
 
 
 def test_corner_lines_rewritten():
     deck = review.set_corner(DECK, "ss")
-    assert ".lib cornerMOSlv.lib mos_ss" in deck
-    assert ".param supply = 1.08" in deck
-    assert ".temp 125" in deck
+    assert ".lib cornerMOSlv.lib mos_ss\n.param supply = 1.08\n.temp 125\n" in deck
+    assert review.set_corner(deck, "tt") == DECK
 
 
-def test_deck_without_corner_lines_fails():
-    with pytest.raises(review.ReviewError, match="exactly one line"):
-        review.set_corner(DECK.replace(".temp 25\n", ""), "tt")
+def test_corner_lines_follow_the_limits_file(fast_corner):
+    deck = review.set_corner(DECK, "ff")
+    assert ".lib cornerMOSlv.lib mos_ff\n.param supply = 1.32\n.temp -40\n" in deck
 
 
-# runner
+def test_unknown_corner_fails():
+    with pytest.raises(review.ReviewError, match="unknown corner 'nokit' \\(the limits file has tt, ss\\)"):
+        review.set_corner(DECK, "nokit")
 
-def test_missing_binary_fails(bench):
-    with pytest.raises(review.ReviewError, match="ngspice not found"):
-        review.run_case("case9", "tt", ngspice="/nonexistent/ngspice", **bench)
+
+def test_broken_limits_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(corners, "LIMITS", tmp_path / "none.toml")
+    with pytest.raises(review.ReviewError, match="cannot read"):
+        review.set_corner(DECK, "tt")
+
+
+@pytest.mark.parametrize("line", [".temp 25\n", ".param supply = 1.20\n", ".lib cornerMOSlv.lib mos_tt\n"])
+def test_deck_without_corner_line_fails(line):
+    with pytest.raises(review.ReviewError, match="exactly one line .* found 0"):
+        review.set_corner(DECK.replace(line, ""), "tt")
+
+
+def test_deck_with_two_corner_lines_fails():
+    with pytest.raises(review.ReviewError, match="exactly one line .* found 2"):
+        review.set_corner(DECK.replace(".temp 25\n", ".temp 25\n.temp 27\n"), "tt")
+
+
+def test_jobs_at_their_own_corners():
+    assert review.jobs_for(["case3_weak_carry", "case1_sum_load"]) == [
+        ("case3_weak_carry", "tt"), ("case3_weak_carry", "ss"), ("case1_sum_load", "tt")]
+    assert review.jobs_for(["case3_weak_carry"], "ss") == [("case3_weak_carry", "ss")]
+
+
+def test_unknown_case_fails():
+    with pytest.raises(review.ReviewError, match="unknown case 'case9'"):
+        review.jobs_for(["case9"])
+
+
+def test_case_corner_missing_from_the_limits_file_fails(fast_corner):
+    with pytest.raises(review.ReviewError, match="case1_sum_load: unknown corner 'tt'"):
+        review.jobs_for(["case1_sum_load"])
+    assert review.jobs_for(["case1_sum_load"], "ff") == [("case1_sum_load", "ff")]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_corner_choices_come_from_the_limits_file(fast_corner, capsys):
+    with pytest.raises(SystemExit, match="2"):
+        review.main(["--corner", "tt", "--ngspice", "/nonexistent/ngspice"])
+    error = capsys.readouterr().err
+    assert "[--corner {ff}]" in error and "invalid choice: 'tt'" in error
+    assert review.main(["--corner", "ff", "--ngspice", "/nonexistent/ngspice"]) == 1
+    assert "ngspice not found" in capsys.readouterr().err
+
+
+def test_unknown_corner_fails_from_command_line(capsys):
+    with pytest.raises(SystemExit, match="2"):
+        review.main(["--corner", "ff"])
+    error = capsys.readouterr().err
+    assert "[--corner {tt,ss}]" in error and "invalid choice: 'ff'" in error
+
+
+def test_missing_limits_file_fails_from_command_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(corners, "LIMITS", tmp_path / "none.toml")
+    assert review.main([]) == 1
+    assert "review: cannot read" in capsys.readouterr().err
 
 
 def test_missing_binary_fails_from_command_line(capsys):
@@ -102,19 +144,52 @@ def test_missing_binary_fails_from_command_line(capsys):
     assert "ngspice not found" in capsys.readouterr().err
 
 
+# ------------------------------------------------------------------------------
+# Runner wiring
+# ------------------------------------------------------------------------------
+
+def test_one_runner_and_one_corner_table():
+    for name in ("CORNERS", "SPICEINIT_EXTRA", "find_ngspice", "run_ngspice", "parse_figures"):
+        assert not hasattr(review, name), name
+    assert not hasattr(study, "CORNERS")
+    for module in (study, sizing):
+        assert "review" not in vars(module)
+
+
+def test_missing_binary_fails(bench):
+    with pytest.raises(review.ReviewError, match="ngspice not found"):
+        review.run_case("case9", "tt", ngspice="/nonexistent/ngspice", **bench)
+
+
+def test_missing_deck_fails(bench, tmp_path):
+    ngspice = fake_ngspice(tmp_path, f"print({OUTPUT!r})")
+    with pytest.raises(review.ReviewError, match="case8 tt: deck missing"):
+        review.run_case("case8", "tt", ngspice=ngspice, **bench)
+
+
 def test_run_collects_figures(bench, tmp_path):
     ngspice = fake_ngspice(tmp_path, f"print({OUTPUT!r})")
     figures = review.run_case("case9", "ss", ngspice=ngspice, **bench)
-    assert figures["case9_ratio"] == pytest.approx(6.636339)
+    assert figures == {"case9_delay_ps": pytest.approx(196.6502), "case9_ratio": pytest.approx(6.636339)}
 
     folder = bench["build"] / "case9" / "ss"
-    assert "set num_threads=1" in (folder / ".spiceinit").read_text()
+    spiceinit = (folder / ".spiceinit").read_text().splitlines()
+    assert spiceinit[0] == "* kit init"
+    assert "set num_threads=1" in spiceinit and "set rndseed=1" in spiceinit
     assert ".temp 125" in (folder / "case9.sp").read_text()
+    assert (folder / "sprat_cells.sp").is_file()
+    assert "case9_ratio" in (folder / "stdout.log").read_text()
 
 
 def test_nonzero_exit_fails(bench, tmp_path):
     ngspice = fake_ngspice(tmp_path, f"print({OUTPUT!r})\nsys.exit(1)")
     with pytest.raises(review.ReviewError, match="ngspice exited 1"):
+        review.run_case("case9", "tt", ngspice=ngspice, **bench)
+
+
+def test_garbled_figure_fails(bench, tmp_path):
+    ngspice = fake_ngspice(tmp_path, f"print({OUTPUT.replace('6.636339e+00', 'nan')!r})")
+    with pytest.raises(review.ReviewError, match="case9_ratio' is nan\n  see .*stderr.log"):
         review.run_case("case9", "tt", ngspice=ngspice, **bench)
 
 
@@ -126,7 +201,27 @@ def test_failed_measurement_fails(bench, tmp_path):
     assert "missing figures: case9_ratio" in results[0][2]
 
 
-# one real run
+class Pool(ThreadPoolExecutor):
+    sizes = []
+
+    def __init__(self, max_workers):
+        self.sizes.append(max_workers)
+        super().__init__(max_workers=max_workers)
+
+
+@pytest.mark.parametrize("cores, asked, expected", [(2, 4, 2), (1, 4, 1), (16, 4, 4), (16, 9, 4), (3, 2, 2)])
+def test_pool_capped_by_cores(monkeypatch, bench, cores, asked, expected):
+    monkeypatch.setattr(spice, "workers", lambda: cores)
+    monkeypatch.setattr(review, "ThreadPoolExecutor", Pool)
+    Pool.sizes = []
+    results = review.run_all([("case9", "tt")], workers=asked, ngspice="/nonexistent/ngspice", **bench)
+    assert Pool.sizes == [expected]
+    assert "ngspice not found" in results[0][2]
+
+
+# ------------------------------------------------------------------------------
+# One real run
+# ------------------------------------------------------------------------------
 
 def kit_present():
     try:
@@ -151,7 +246,11 @@ def test_case2_runs(tmp_path):
     assert figures["case2_a_to_co_b1_ci0_ps"] > figures["case2_a_to_co_b0_ci1_ps"] > 0
 
 
-# slow: second simulations against deck figures, deselect with -k "not slow"
+# ------------------------------------------------------------------------------
+# Second simulations against deck figures
+# ------------------------------------------------------------------------------
+
+# the slow tests can be deselected with -k "not slow"
 
 SLOW_BUILD = review.BUILD.parent / "review_tests"
 
@@ -237,7 +336,9 @@ def test_slow_case3_level_matches_threshold(tmp_path):
     assert abs(figures["case3_pair_co_110_v"] - expected) <= 0.25 * expected
 
 
-# case 3 judgement on planted levels
+# ------------------------------------------------------------------------------
+# Case 3 judgement on planted levels
+# ------------------------------------------------------------------------------
 
 def judgement_lines():
     text = (review.DECKS / "case3_weak_carry.sp").read_text()
@@ -249,16 +350,15 @@ def judgement_lines():
 def judge(levels, pair, tmp_path):
     """Runs the deck's own shortfall lines on planted CO levels (V at 1.2 V)."""
     plants = "\n".join(f"let g{vector} = {value}" for vector, value in levels.items())
-    deck = tmp_path / "judge.sp"
-    deck.write_text("case 3 judgement on planted levels\nV1 vdd 0 1.2\nR1 vdd 0 1k\n.control\n"
-                    "set num_threads=1\nop\nlet supply_v = v(vdd)\n"
-                    f"{plants}\nlet p110 = {pair}\n{judgement_lines()}\n"
-                    "print case3_gray_short_pct case3_gray_pass case3_pair_pass\n.endc\n.end\n")
-    run = review.subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                                cwd=tmp_path)
-    assert run.returncode == 0, run.stderr
+    folder = spice.prepare(tmp_path / "judge")
+    (folder / "judge.sp").write_text("case 3 judgement on planted levels\nV1 vdd 0 1.2\nR1 vdd 0 1k\n"
+                                     ".control\nop\nlet supply_v = v(vdd)\n"
+                                     f"{plants}\nlet p110 = {pair}\n{judgement_lines()}\n"
+                                     "print case3_gray_short_pct case3_gray_pass case3_pair_pass\n"
+                                     ".endc\n.end\n")
+    output = spice.run("judge.sp", folder, "case 3 judgement")
     names = ["case3_gray_short_pct", "case3_gray_pass", "case3_pair_pass"]
-    return review.parse_figures(run.stdout, names)
+    return spice.parse_figures(output, names, "case 3 judgement")
 
 
 RAILS = {"100": 0, "101": 1.2, "111": 1.2, "110": 1.2, "010": 0, "011": 1.2, "001": 0, "000": 0}

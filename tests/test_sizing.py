@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------------------
-# test_sizing.py: candidate list, choice and committed schematics
+# test_sizing.py: candidate list, choice, pool and committed schematics
 # ------------------------------------------------------------------------------
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from sprat import sizing, study
+from sprat import corners, sizing, spice, study
 
 
 def test_candidate_names_are_unique():
@@ -89,6 +90,73 @@ def test_missing_kit_bar_fails():
     results = {"kitha": BARS["kitha"], "hyb24-x": figures(1500, 270, 270)}
     with pytest.raises(study.StudyError, match="kit bar kit"):
         sizing.choose(results, PAIR)
+
+
+# ------------------------------------------------------------------------------
+# Pool and command line
+# ------------------------------------------------------------------------------
+
+class Pool(ThreadPoolExecutor):
+    sizes = []
+
+    def __init__(self, max_workers):
+        self.sizes.append(max_workers)
+        super().__init__(max_workers=max_workers)
+
+
+@pytest.fixture
+def stub_runs(monkeypatch):
+    """Candidates that run nothing, on a machine that reports 64 cores."""
+    monkeypatch.setattr(sizing.os, "cpu_count", lambda: 64)
+    monkeypatch.setattr(sizing, "ThreadPoolExecutor", Pool)
+    monkeypatch.setattr(study, "extracted", lambda cell, folder: "")
+    monkeypatch.setattr(study, "schematic", lambda cell: "")
+    monkeypatch.setattr(sizing, "run_one", lambda dut, corner, build, netlists, ngspice: {"ran": dut.label})
+    Pool.sizes = []
+
+
+@pytest.mark.parametrize("cores, asked, expected", [
+    (2, None, 2), (2, 3, 2), (2, 2, 2), (2, 1, 1), (8, 3, 3), (1, 8, 1),
+])
+def test_pool_follows_the_affinity(monkeypatch, stub_runs, cores, asked, expected):
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: set(range(cores)))
+    chosen = [sizing.by_name(name) for name in sizing.CHOSEN.values()]
+    results = sizing.run_candidates(chosen, workers=asked)
+    assert Pool.sizes == [expected]
+    assert set(results) == {"kit", "kitha", *sizing.CHOSEN.values()}
+
+
+def test_default_workers_are_the_cores(monkeypatch, tmp_path):
+    asked = []
+
+    def run_candidates(candidate_list, corner, build, workers, ngspice):
+        asked.append((corner, workers))
+        return {}
+
+    monkeypatch.setattr(spice, "workers", lambda: 3)
+    monkeypatch.setattr(sizing, "BUILD", tmp_path)
+    monkeypatch.setattr(study, "find_ngspice", lambda ngspice: ngspice)
+    monkeypatch.setattr(study, "extract", lambda cells: None)
+    monkeypatch.setattr(sizing, "run_candidates", run_candidates)
+    assert sizing.main(["--only", "hyb24-ae", "--corner", "ss"]) == 1
+    assert asked == [("ss", 3)]
+
+
+def test_zero_workers_fail(capsys):
+    with pytest.raises(SystemExit, match="2"):
+        sizing.main(["--workers", "0"])
+    assert "--workers must be at least 1" in capsys.readouterr().err
+
+
+def test_corner_choices_come_from_the_limits_file(tmp_path, monkeypatch, capsys):
+    with pytest.raises(SystemExit, match="2"):
+        sizing.main(["--report", "--corner", "ff"])
+    error = capsys.readouterr().err
+    assert "{tt,ss}" in error and "invalid choice: 'ff'" in error
+
+    monkeypatch.setattr(corners, "LIMITS", tmp_path / "none.toml")
+    assert sizing.main(["--report"]) == 1
+    assert "sizing: cannot read" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------

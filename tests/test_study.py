@@ -1,15 +1,18 @@
 # ------------------------------------------------------------------------------
 # test_study.py: study bench stimulus, figures and cross-checks
 # ------------------------------------------------------------------------------
+import argparse
 import json
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from sprat import kit, study
+from sprat import corners, kit, spice, study
+from ngspice_stub import fake_ngspice
 
 VECTORS = [study.vector_bits(value, 3) for value in range(8)]
 
@@ -254,11 +257,6 @@ def test_missing_waves_fail(tmp_path):
         study.read_waves(tmp_path / "none.txt", ["inv_a"])
 
 
-def fake_ngspice(folder, body):
-    script = folder / "fake-ngspice"
-    script.write_text(f"#!{sys.executable}\nimport sys\n{body}\n")
-    script.chmod(0o755)
-    return str(script)
 
 
 def test_ngspice_exit_fails(tmp_path):
@@ -291,13 +289,99 @@ def test_post_with_empty_run_folder_fails(monkeypatch, tmp_path, capsys):
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(study.StudyError, match="unknown corner 'nokit'"):
+    with pytest.raises(study.StudyError, match="unknown corner 'nokit' \\(the limits file has tt, ss\\)"):
         study.header("nokit")
 
 
 def test_missing_schematic_fails(tmp_path):
     with pytest.raises(study.StudyError, match="no schematic of sprat_none_1"):
         study.schematic("sprat_none_1", root=tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Corners and runner
+# ------------------------------------------------------------------------------
+
+
+
+
+
+def test_header_from_the_limits_file():
+    assert study.header("ss") == (".lib cornerMOSlv.lib mos_ss\n.temp 125\n.param vdd=1.08\n"
+                                  ".include cells.spice\n")
+
+
+def test_header_follows_the_limits_file(fast_corner):
+    assert study.header("ff").startswith(".lib cornerMOSlv.lib mos_ff\n.temp -40\n.param vdd=1.32\n")
+    with pytest.raises(study.StudyError, match="unknown corner 'tt'"):
+        study.header("tt")
+
+
+def test_run_folder_is_prepared_by_the_shared_runner(tmp_path):
+    ngspice = fake_ngspice(tmp_path, f"print({printed_output()!r})")
+    build = tmp_path / "build"
+    stale = build / "ss" / "one" / "stale.txt"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("from the last run\n")
+    with pytest.raises(study.StudyError, match="cannot read waveforms"):
+        study.run_group(GROUP, "ss", build=build, netlists=["* planted"], ngspice=ngspice)
+
+    folder = build / "ss" / "one"
+    assert not stale.exists()
+    spiceinit = (folder / ".spiceinit").read_text().splitlines()
+    assert "set num_threads=1" in spiceinit and "set rndseed=1" in spiceinit
+    deck = (folder / "run.sp").read_text().splitlines()
+    assert deck[0] == "sprat adder study: planted"
+    assert deck[1:5] == [".lib cornerMOSlv.lib mos_ss", ".temp 125", ".param vdd=1.08",
+                         ".include cells.spice"]
+    assert (folder / "cells.spice").read_text() == "* planted\n"
+    assert "inv_total_fj" in (folder / "stdout.log").read_text()
+
+
+def test_unknown_corner_leaves_the_last_run(tmp_path):
+    ngspice = fake_ngspice(tmp_path, f"print({printed_output()!r})")
+    stale = tmp_path / "nokit" / "one" / "stdout.log"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("last run\n")
+    with pytest.raises(study.StudyError, match="unknown corner 'nokit'"):
+        study.run_group(GROUP, "nokit", build=tmp_path, netlists=[], ngspice=ngspice)
+    assert stale.read_text() == "last run\n"
+
+
+def test_corner_choices_come_from_the_limits_file(fast_corner, capsys):
+    with pytest.raises(SystemExit, match="2"):
+        study.main(["report", "--corner", "tt"])
+    error = capsys.readouterr().err
+    assert "{ff}" in error and "invalid choice: 'tt'" in error
+
+
+def test_missing_limits_file_fails_from_command_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(corners, "LIMITS", tmp_path / "none.toml")
+    assert study.main(["report"]) == 1
+    assert "study: cannot read" in capsys.readouterr().err
+
+
+class Pool(ThreadPoolExecutor):
+    sizes = []
+
+    def __init__(self, max_workers):
+        self.sizes.append(max_workers)
+        super().__init__(max_workers=max_workers)
+
+
+@pytest.mark.parametrize("cores, expected", [(1, 1), (2, 2), (3, 3), (4, 4), (5, 4), (16, 4)])
+def test_pool_follows_the_affinity(tmp_path, monkeypatch, cores, expected):
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: set(range(cores)))
+    monkeypatch.setattr(study.os, "cpu_count", lambda: 64)
+    monkeypatch.setattr(study, "ThreadPoolExecutor", Pool)
+    monkeypatch.setattr(study, "BUILD", tmp_path)
+    monkeypatch.setattr(study, "extract", lambda cells: None)
+    monkeypatch.setattr(study, "run_group", lambda *args, **options: {"cells": {}, "ratios": {}})
+    Pool.sizes = []
+    args = argparse.Namespace(group=None, corner="tt", mode="extracted", ngspice="ngspice")
+    assert study.run(args) == 0
+    assert Pool.sizes == [expected]
+    assert json.loads((tmp_path / "tt" / "results.json").read_text()).keys() == study.GROUPS.keys()
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,337 @@
+# ------------------------------------------------------------------------------
+# passthrough.py: pass-through pins behind sg13g2_inv_1, real over summed delay
+# ------------------------------------------------------------------------------
+import argparse
+import hashlib
+import json
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from sprat import characterise, corners, kit, libread, records, spice
+
+ROOT      = Path(__file__).resolve().parents[1]
+BUILD     = ROOT / "build" / "passthrough"
+EXTRACTED = ROOT / "build" / "extracted"
+GENERATOR = "python -m sprat.passthrough"
+RESULTS   = "results.json"
+DECK      = "run.sp"
+
+LOADS_FF        = (10, 100, 300)
+EDGES           = ("rise", "fall")
+FIRST_NS        = 1.0
+LEVEL_TOLERANCE = 0.1
+TIME_STEP       = "1p"
+
+# A 0.15 um carry gate at ss into 300 fF still climbs 15 ns after its edge,
+# so each edge gets 40 ns. With the step held to 2 ps, ngspice stopped at a ramp
+# corner with "timestep too small".
+WINDOW_NS = 40.0
+MAX_STEP  = "5p"
+
+
+class PassError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Case:
+    """One pass-through input with the other inputs held at one side state."""
+    cell: str
+    pin: str
+    output: str
+    side: tuple
+    high: int
+
+    @property
+    def side_text(self):
+        return " ".join(f"{pin}={level}" for pin, level in self.side)
+
+    @property
+    def label(self):
+        levels = "".join(f"_{pin}{level}" for pin, level in self.side)
+        return f"{self.cell}_{self.pin}{levels}".lower()
+
+    def output_edge(self, pin_edge):
+        """Edge of the output when the pin makes pin_edge."""
+        level = self.high if pin_edge == "rise" else 1 - self.high
+        return "rise" if level else "fall"
+
+    def pin_edge(self, output_edge):
+        return "rise" if (output_edge == "rise") == bool(self.high) else "fall"
+
+
+def cases(record):
+    """Every side state under which a pass-through input reaches a pass-through output."""
+    found = [Case(record.name, arc.pin, arc.output, state.side, int(state.positive))
+             for arc in characterise.arcs(record)
+             if arc.output in record.pass_outputs and arc.pin in record.pass_inputs
+             for state in arc.states]
+    if not found and record.pass_outputs:
+        raise PassError(f"cells/{record.name}/cell.toml: no side state passes an input to an output")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+def subckt(folder, cell):
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise PassError(f"no extracted netlist of {cell}: {path} is missing "
+                        f"(signoff extract signoff/sprat.toml {cell})")
+    text = path.read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n.*?^\.ends\b[^\n]*$", text, re.S | re.M | re.I)
+    if not match:
+        raise PassError(f"{path}: no subcircuit {cell}")
+    return match.group(0), tuple(match.group(1).split())
+
+
+def instance(name, cell, ports, nodes, where):
+    if set(ports) != set(nodes) or len(ports) != len(nodes):
+        raise PassError(f"{where}: ports {' '.join(ports)} of {cell} do not match {' '.join(nodes)}")
+    return f"{name} {' '.join(nodes[port] for port in ports)} {cell}"
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def ramp_ns(library, slew):
+    """Full swing time of a linear ramp whose measured transition is slew."""
+    lower = library.number("slew_lower_threshold_pct_rise")
+    upper = library.number("slew_upper_threshold_pct_rise")
+    derate = library.number("slew_derate_from_library") if "slew_derate_from_library" in library.attributes else 1.0
+    if not 0 <= lower < upper <= 100 or derate <= 0:
+        raise PassError(f"{library.path}: slew thresholds {lower} and {upper} with derate {derate}")
+    return slew / derate / ((upper - lower) / 100)
+
+
+def figure_names(loads=LOADS_FF):
+    names = []
+    for load in loads:
+        names += [f"delay_{load}_{edge}" for edge in EDGES]
+        names += [f"level_{load}_{moment}" for moment in ("start", "first", "second")]
+    return names
+
+
+def deck_text(case, corner, ports, driver_ports, ramp, loads=LOADS_FF):
+    """Deck of one case; the ramp rises at FIRST_NS and falls one window later."""
+    half = corner.vdd / 2
+    second = FIRST_NS + WINDOW_NS
+    stop = FIRST_NS + 2 * WINDOW_NS
+    lines = [f"sprat pass-through bench: {case.cell} {case.pin} to {case.output} with {case.side_text}",
+             "* " + "-" * 78,
+             f"* {case.label}: generated by {GENERATOR} --corner {corner.name}",
+             "* " + "-" * 78,
+             corner.header().rstrip(),
+             ".include cells.spice",
+             "",
+             "* supply and ideal ramp at the driver's input",
+             "VDD vdd 0 {vdd}",
+             f"VRAMP ramp 0 pwl(0 0 {FIRST_NS:g}n 0 {FIRST_NS + ramp:.6g}n {{vdd}} "
+             f"{second:g}n {{vdd}} {second + ramp:.6g}n 0)"]
+    for load in loads:
+        driver_nodes = {"A": "ramp", "Y": f"pin_{load}", "VDD": "vdd", "VSS": "0"}
+        nodes = {"VDD": "vdd", "VSS": "0", case.pin: f"pin_{load}", case.output: f"out_{load}"}
+        nodes.update({pin: "vdd" if level else "0" for pin, level in case.side})
+        # the other outputs are left open
+        nodes.update({port: f"open_{load}_{port.lower()}" for port in ports if port not in nodes})
+        lines += ["", f"* {load} fF on {case.output}",
+                  instance(f"XDRV_{load}", libread.DRIVER, driver_ports, driver_nodes, "driver"),
+                  instance(f"XDUT_{load}", case.cell, ports, nodes, case.label),
+                  f"CLOAD_{load} out_{load} 0 {load}f"]
+
+    # the first ramp edge is a falling pin, the second a rising one
+    first_edge = case.output_edge("fall")
+    second_edge = case.output_edge("rise")
+    lines += ["", ".control", "set num_threads=1", f"tran {TIME_STEP} {stop:g}n 0 {MAX_STEP}"]
+    for load in loads:
+        out = f"v(out_{load})"
+        lines += [f"meas tran m_delay_{load}_{first_edge} trig v(ramp) val={half:g} rise=1 "
+                  f"targ {out} val={half:g} {first_edge}=1",
+                  f"meas tran m_delay_{load}_{second_edge} trig v(ramp) val={half:g} fall=1 "
+                  f"targ {out} val={half:g} {second_edge}=1 td={second:g}n",
+                  f"meas tran m_level_{load}_start find {out} at={FIRST_NS - 0.1:g}n",
+                  f"meas tran m_level_{load}_first find {out} at={second - 0.1:g}n",
+                  f"meas tran m_level_{load}_second find {out} at={stop - 0.1:g}n"]
+    lines += [""] + [f"let {name} = m_{name}" for name in figure_names(loads)]
+    lines += [f"print {name}" for name in figure_names(loads)]
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def judge(case, figures, vdd, loads=LOADS_FF):
+    """{edge: {load: delay in ps}} from the printed figures; a wrong level or delay fails."""
+    expected = {"start": case.high, "first": 1 - case.high, "second": case.high}
+    delays = {edge: {} for edge in EDGES}
+    for load in loads:
+        for moment, level in expected.items():
+            value = figures[f"level_{load}_{moment}"]
+            if abs(value - level * vdd) > LEVEL_TOLERANCE * vdd:
+                raise PassError(f"{case.label}: {case.output} at {load} fF is {value:.3f} V at the "
+                                f"{moment} check, not within {LEVEL_TOLERANCE:.0%} of {level * vdd:.2f} V")
+        for edge in EDGES:
+            delay = figures[f"delay_{load}_{edge}"] * 1e12
+            if not 0 < delay < WINDOW_NS * 1000:
+                raise PassError(f"{case.label}: {edge} delay at {load} fF is {delay:.1f} ps, "
+                                f"outside 0 to {WINDOW_NS:g} ns")
+            delays[edge][load] = delay
+    return delays
+
+
+def worst(measured, ratio):
+    """{(pin, edge, load): (ratio, delay, case)} keeping the greatest real over summed delay
+    over the side states; ratio(case, edge, load, delay) gives it."""
+    found = {}
+    for case, delays in measured:
+        for edge, by_load in delays.items():
+            for load, delay in by_load.items():
+                key = (case.pin, edge, load)
+                value = ratio(case, edge, load, delay)
+                if key not in found or value > found[key][0]:
+                    found[key] = (value, delay, case)
+    return found
+
+
+def summed(case, edge, load_ff, cell_library, kit_library, slew):
+    """Liberty delay in ps of the driver into the pin plus the cell into the load."""
+    driver = kit_library.cell(libread.DRIVER).timing(libread.DRIVER_OUTPUT, libread.DRIVER_INPUT)
+    cell = cell_library.cell(case.cell)
+    capacitance = cell.pin(case.pin).capacitance
+    if capacitance is None:
+        raise libread.LibertyError(f"{cell.where}: pin {case.pin} has no capacitance")
+    pin_edge = case.pin_edge(edge)
+    driver_delay = driver.delay(pin_edge, slew, capacitance)
+    driver_transition = driver.transition(pin_edge, slew, capacitance)
+    cell_delay = cell.timing(case.output, case.pin).delay(edge, driver_transition, load_ff / 1000)
+    return (driver_delay + cell_delay) * 1000
+
+
+def rows(record, measured, cell_library, kit_library, slew, loads=LOADS_FF):
+    def ratio(case, edge, load, delay):
+        total = summed(case, edge, load, cell_library, kit_library, slew)
+        if total <= 0:
+            raise PassError(f"{case.label}: summed Liberty delay is {total:.1f} ps")
+        return delay / total
+
+    found = []
+    greatest = worst(measured, ratio)
+    for pin in record.pass_inputs:
+        for edge in EDGES:
+            for load in loads:
+                if (pin, edge, load) not in greatest:
+                    raise PassError(f"{record.name}: no delay measured for {pin} {edge} at {load} fF")
+                value, real, case = greatest[(pin, edge, load)]
+                found.append({"pin": pin, "output": case.output, "side": case.side_text, "edge": edge,
+                              "load_ff": load, "real_ps": round(real, 2), "summed_ps": round(real / value, 2),
+                              "ratio": round(value, 4)})
+    return found
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def measure(case, corner, kit_library, extracted=EXTRACTED, build=BUILD, ngspice="ngspice"):
+    """Runs one case in its own folder and returns its judged delays."""
+    driver_text, driver_ports = subckt(extracted, libread.DRIVER)
+    cell_text, ports = subckt(extracted, case.cell)
+    ramp = ramp_ns(kit_library, libread.middle_slew(kit_library))
+    folder = spice.prepare(Path(build) / corner.name / case.label)
+    (folder / "cells.spice").write_text(driver_text + "\n\n" + cell_text + "\n")
+    (folder / DECK).write_text(deck_text(case, corner, ports, driver_ports, ramp))
+    output = spice.run(DECK, folder, case.label, ngspice)
+    figures = spice.parse_figures(output, figure_names(), case.label)
+    return judge(case, figures, corner.vdd)
+
+
+def check_liberty(record, library):
+    cell = library.cell(record.name)
+    for pin in record.pass_inputs:
+        if cell.pin(pin).capacitance is None:
+            raise libread.LibertyError(f"{cell.where}: pin {pin} has no capacitance")
+    for case in cases(record):
+        cell.timing(case.output, case.pin)
+
+
+def run(corner_name, liberty=None, extracted=EXTRACTED, build=BUILD, cells=None, ngspice="ngspice"):
+    corner = corners.get(corner_name)
+    liberty = Path(liberty or ROOT / corner.lib)
+    cell_library = libread.read(liberty)
+    kit_library = libread.kit_library(corner_name)
+    slew = libread.middle_slew(kit_library)
+    chosen = [record for record in records.load_all(ROOT / "cells") if record.pass_outputs]
+    if cells:
+        unknown = sorted(set(cells) - {record.name for record in chosen})
+        if unknown:
+            raise PassError(f"not pass-through cells: {', '.join(unknown)}")
+        chosen = [record for record in chosen if record.name in cells]
+    for record in chosen:
+        check_liberty(record, cell_library)
+
+    work = [case for record in chosen for case in cases(record)]
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        delays = list(pool.map(lambda case: measure(case, corner, kit_library, extracted, build, ngspice), work))
+
+    results = {"generator": f"{GENERATOR} --corner {corner_name}", "corner": corner_name,
+               "liberty": liberty.as_posix(), "liberty_sha256": digest(liberty),
+               "kit_liberty": Path(kit_library.path).name, "slew_ns": slew, "loads_ff": list(LOADS_FF),
+               "cells": {}}
+    for record in chosen:
+        measured = [(case, delay) for case, delay in zip(work, delays) if case.cell == record.name]
+        results["cells"][record.name] = rows(record, measured, cell_library, kit_library, slew)
+    return results
+
+
+def text_table(results):
+    lines = [f"{'cell':<18} {'pin':<4} {'side':<10} {'edge':<5} {'load fF':>7} {'real ps':>8} "
+             f"{'summed ps':>9} {'ratio':>6}"]
+    for cell, found in results["cells"].items():
+        for row in found:
+            lines.append(f"{cell:<18} {row['pin']:<4} {row['side']:<10} {row['edge']:<5} {row['load_ff']:>7} "
+                         f"{row['real_ps']:>8.1f} {row['summed_ps']:>9.1f} {row['ratio']:>6.3f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sprat.passthrough")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--liberty", type=Path, help="sprat Liberty of the corner (default: the corner's own)")
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED)
+    parser.add_argument("--out", type=Path, default=BUILD)
+    parser.add_argument("--cell", action="append", help="one pass-through cell (default: all)")
+    parser.add_argument("--ngspice", default=os.environ.get("SPRAT_NGSPICE", "ngspice"))
+    args = parser.parse_args(argv)
+    try:
+        results = run(args.corner, args.liberty, args.extracted, args.out, args.cell, args.ngspice)
+        path = args.out / args.corner / RESULTS
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(results, indent=1) + "\n")
+    except (PassError, spice.SpiceError, libread.LibertyError, corners.CornerError, records.RecordError,
+            kit.KitError, OSError) as error:
+        print(f"passthrough: {error}", file=sys.stderr)
+        return 1
+    print(text_table(results))
+    print(f"written {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

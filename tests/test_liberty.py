@@ -1,0 +1,207 @@
+# ------------------------------------------------------------------------------
+# test_liberty.py: Liberty files written from characterisation results
+# ------------------------------------------------------------------------------
+import copy
+import re
+from pathlib import Path
+
+import pytest
+
+from sprat import characterise, corners, libread, liberty, records
+from sprat.layout import CellLayout
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+GRID = characterise.Grid(tuple(value * 1e-9 for value in (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)),
+                         tuple(value * 1e-12 for value in (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)))
+
+
+def cell_groups(text):
+    return dict(re.findall(r"^  cell \((\w+)\) \{\n(.*?)^  \}$", text, re.M | re.S))
+
+
+def committed(corner):
+    return (ROOT / corner.lib).read_text()
+
+
+# ------------------------------------------------------------------------------
+# Results of known figures
+# ------------------------------------------------------------------------------
+
+def figures(delay, vdd, load, charged):
+    energy = 5e-15 + (load * vdd * vdd if charged else 0.0)
+    return {"delay": delay, "slew": 2 * delay, "supply_energy": energy, "input_charge": 0.0,
+            "window": 1e-9, "leak_start": 0.0, "leak_end": 0.0, "settle": 1e-10}
+
+
+def synthetic(record, corner):
+    """Results with delay = 10 ps + 1 ns/pF x load + slew / 2 under every side state."""
+    def table(points, rise):
+        return {(i, j): figures(10e-12 + 1e3 * GRID.loads[j] + GRID.slews[i] / 2, corner.vdd, GRID.loads[j], rise)
+                for i, j in points}
+
+    arcs = []
+    for arc in characterise.arcs(record):
+        conditional = arc.states[0]
+        arcs.append({"pin": arc.pin, "output": arc.output, "sense": arc.sense, "probe": {},
+                     "default": {"rise": table(GRID.every, True), "fall": table(GRID.every, False)},
+                     "when": [{"state": conditional.label(), "when": conditional.when(),
+                               "sdf_cond": conditional.sdf_cond(),
+                               "sense": "positive_unate" if conditional.positive else "negative_unate",
+                               "rise": table(GRID.corners_and_middle, True),
+                               "fall": table(GRID.corners_and_middle, False)}]})
+    states = 2 ** (len(record.inputs) - 1)
+    return {"cell": record.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+            "slews": list(GRID.slews), "loads": list(GRID.loads), "arcs": arcs,
+            "pins": {pin: [{"rise": 2e-15, "fall": 3e-15}] * states for pin in record.inputs},
+            "leakage": [{"vector": vector, "power": 40e-12} for vector in characterise.input_vectors(record)],
+            "runs": []}
+
+
+@pytest.fixture
+def xnor():
+    record = records.load("sprat_xnor2_hyb_1", CELLS)
+    corner = corners.get("tt")
+    return record, corner, {record.name: synthetic(record, corner)}
+
+
+def test_synthetic_tables_read_back(xnor, tmp_path):
+    record, corner, results = xnor
+    path = tmp_path / "test.lib"
+    path.write_text(liberty.render(corner, [record], results))
+    library = libread.read(path)
+    cell = library.cell(record.name)
+    timing = cell.timing("Y", "A")
+    # 10 ps + 1 ns/pF x 64.8 fF + 329.4 ps / 2
+    assert timing.delay("rise", 0.3294, 0.0648) == pytest.approx(0.010 + 0.0648 + 0.1647, abs=1e-6)
+    assert timing.transition("fall", 0.3294, 0.0648) == pytest.approx(2 * (0.010 + 0.0648 + 0.1647), abs=1e-6)
+    assert cell.pin("A").capacitance == pytest.approx(0.0025)
+
+
+def test_internal_energy_in_picojoules(xnor):
+    record, corner, results = xnor
+    text = liberty.render(corner, [record], results)
+    powers = re.findall(r"(rise|fall)_power \(POWER_7x7ds1\) \{.*?values \( \\\n\s*\"([^\"]*)\"", text, re.S)
+    assert powers
+    # 5 fJ of internal energy at every point of both edges, the load's CV2 taken off the rising one
+    for _, row in powers:
+        assert [float(value) for value in row.split(",")] == pytest.approx([0.005] * 7, abs=1e-9)
+
+
+def test_conditional_group_on_the_three_point_grid(xnor):
+    record, corner, results = xnor
+    group = cell_groups(liberty.render(corner, [record], results))[record.name]
+    assert 'when : "B";' in group or 'when : "!B";' in group
+    assert group.count("(TIMING_DELAY_3x3)") == 2 * 4
+
+
+def test_missing_cell_fails(xnor):
+    record, corner, _ = xnor
+    with pytest.raises(liberty.LibertyError, match="no characterisation of sprat_xnor2_hyb_1 at tt"):
+        liberty.render(corner, [record], {})
+
+
+def test_results_of_another_corner_fail(xnor):
+    record, corner, results = xnor
+    with pytest.raises(liberty.LibertyError, match="are for tt at 1.2 V, not ss"):
+        liberty.render(corners.get("ss"), [record], results)
+
+
+def test_missing_arc_fails(xnor):
+    record, corner, results = xnor
+    broken = copy.deepcopy(results)
+    broken[record.name]["arcs"] = [arc for arc in broken[record.name]["arcs"] if arc["pin"] != "B"]
+    with pytest.raises(liberty.LibertyError, match="arcs from A to Y, the function has A, B"):
+        liberty.render(corner, [record], broken)
+
+
+def test_short_leakage_fails(xnor):
+    record, corner, results = xnor
+    broken = copy.deepcopy(results)
+    broken[record.name]["leakage"].pop()
+    with pytest.raises(liberty.LibertyError, match="leakage of 3 input states, the cell has 4"):
+        liberty.render(corner, [record], broken)
+
+
+def test_missing_pin_capacitance_fails(xnor):
+    record, corner, results = xnor
+    broken = copy.deepcopy(results)
+    del broken[record.name]["pins"]["B"]
+    with pytest.raises(liberty.LibertyError, match="no pin capacitance of B"):
+        liberty.render(corner, [record], broken)
+
+
+def test_without_results_nothing_is_written(tmp_path, capsys):
+    assert liberty.main(["--results", str(tmp_path / "none"), "--out", str(tmp_path / "out")]) == 1
+    assert "no characterisation of" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_no_records_fails(tmp_path, capsys):
+    assert liberty.main(["--cells", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
+    assert "no cell records" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Header from the kit
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, kit_name", [("tt", "sg13g2_stdcell_typ_1p20V_25C.lib"),
+                                            ("ss", "sg13g2_stdcell_slow_1p08V_125C.lib")])
+def test_header_from_the_kit(name, kit_name):
+    corner = corners.get(name)
+    header, source = liberty.kit_header(corner)
+    assert source == kit_name
+    assert "slew_lower_threshold_pct_rise : 20;" in header
+    assert "lu_table_template (TIMING_DELAY_7x7ds1)" in header
+    assert f"operating_conditions ({corner.library})" in header
+    assert "sg13g2_stdcell" not in header
+    assert "date :" not in header
+
+
+def test_kit_without_that_corner_fails():
+    with pytest.raises(liberty.LibertyError, match="kit file missing"):
+        liberty.kit_header(corners.Corner("tt", "tt", 1.08, 25, "lib/x.lib"))
+
+
+def test_three_point_template():
+    header, _ = liberty.kit_header(corners.get("tt"))
+    lines = liberty.when_template(header)
+    assert 'index_1 ("0.0186, 0.3294, 2.5074");' in lines[3]
+    assert 'index_2 ("0.001, 0.0648, 0.3");' in lines[4]
+
+
+# ------------------------------------------------------------------------------
+# Committed files
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_committed_liberty_covers_every_cell_and_arc(name):
+    corner = corners.get(name)
+    cells = records.load_all(CELLS)
+    library = libread.read(ROOT / corner.lib)
+    assert library.name == corner.library
+    for record in cells:
+        cell = library.cell(record.name)
+        for arc in characterise.arcs(record):
+            timing = cell.timing(arc.output, arc.pin)
+            assert timing.sense == arc.sense
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_dont_use_exactly_on_pass_through_cells(name):
+    cells = records.load_all(CELLS)
+    groups = cell_groups(committed(corners.get(name)))
+    marked = {cell for cell, body in groups.items() if "dont_use : true;" in body}
+    assert marked == {record.name for record in cells if record.pass_outputs}
+    assert marked == {"sprat_mux2_tg_1", "sprat_xnor2_hyb_1", "sprat_fa_hyb_1"}
+
+
+def test_liberty_area_is_sites_by_height():
+    cells = records.load_all(CELLS)
+    groups = cell_groups(committed(corners.get("ss")))
+    assert sorted(groups) == [record.name for record in cells]
+    for record in cells:
+        area = float(re.search(r"area : ([\d.]+);", groups[record.name]).group(1))
+        assert area == pytest.approx(record.sites * 0.48 * 7.56, abs=1e-4)
+    assert CellLayout.size(1) == (0.48, 7.56)

@@ -18,18 +18,21 @@ The library is built and tested with two commands.
 
 | Command | Result |
 |---------|--------|
-| `make` | device cells, layouts (`build/gds`), LEF (`build/lef`), Liberty (`build/lib`), the study at tt (`build/study`) and the routed block (`build/block`) |
+| `make` | device cells, layouts (`build/gds`), LEF (`build/lef`), extracted netlists (`build/extracted`), characterisation at every locked corner (`build/characterise`), Liberty (`build/lib`), Verilog models (`build/verilog`) and the routed block (`build/block`) |
 | `make test` | the unit tests, then `signoff run signoff/sprat.toml` |
 
-`make update-views` copies the built LEF and Liberty over the committed copies
-in `lef/` and `lib/`, which sign-off compares with the built ones, and writes
-the Verilog models in `verilog/` again from the cell records. `make template`
-regenerates `tech/template.csv` from the kit. `make review` runs the review
-benches in `benches/review`. `make study CORNER=ss` runs the adder study at
-the slow corner, `make sizing` runs the search that sized the adders (it takes
-about 40 minutes on 8 cores and is not part of CI), and `make deck` writes the
-study's sign-off deck again. `make block` places and routes the block of `block/`
-beside kit cells with OpenROAD and streams its GDS (`block/README.md`).
+`make update-views` copies the built LEF, Liberty and Verilog over the
+committed copies in `lef/`, `lib/` and `verilog/`, which sign-off compares
+with the built ones. `make datasheets` runs the pass-through bench and writes
+the generated sections of the datasheets from the committed Liberty.
+`make template` regenerates `tech/template.csv` from the kit. `make review`
+runs the review benches in `benches/review`. `make study` runs the adder
+study at tt and `make study CORNER=ss` at the slow corner; CI runs the study
+only as sign-off's bench. `make sizing` runs the search that sized the adders
+(it takes about 40 minutes on 8 cores and is not part of CI), and `make deck`
+writes the study's sign-off deck again. `make block` places and routes the
+block of `block/` beside kit cells with OpenROAD and streams its GDS
+(`block/README.md`).
 
 ## 2. Cells
 
@@ -70,7 +73,45 @@ last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is a row of `signoff/pending`, so the library is not signed off while
 that list holds a row.
 
-## 4. Tools
+## 4. Characterisation
+
+The Liberty files `lib/sprat_tt_1p20V_25C.lib` and `lib/sprat_ss_1p08V_125C.lib`
+are written by `python -m sprat.liberty` from ngspice runs of
+`python -m sprat.characterise` on the netlists that `signoff extract` writes,
+with the kit's PSP models at each corner of the locked limits file. The
+header, thresholds and 7 x 7 index come from the kit's own Liberty file of the
+same corner. Every ngspice run has one thread and a run folder of its own,
+sweeps its points inside one `.control` block and prints one tagged line a
+point. A point that prints no line, or a line with a value missing, fails the
+run.
+
+The method is summarised in the table below.
+
+| Item | Method |
+|------|--------|
+| arcs | every input to every output that its function lets it change, with each side state that sensitises it |
+| side states | each is probed at the first, middle and last index points, both output edges |
+| table without `when` | 7 x 7, the worst delay at each point over the side states that were slowest at some probe point |
+| table under `when` | 3 x 3 (first, middle and last indices), the fastest side state, where it is faster than the slowest by more than 5 % and 2 ps at some probe point (review case R-2) |
+| timing sense | `non_unate` where the side states give both senses |
+| input | straight ramp, 0 to 100 % in the slew over 0.6 |
+| thresholds | 50 % for delay, 20 and 80 % for slew |
+| stop time | the ramp plus 1.5 times the settling time that the probe saw at that load, counted from the start of its ramp, plus 0.1 ns |
+| settled | the supply charge stays within 0.2 fC plus 1 % of its final value, before the last tenth of the window |
+| time step | at most 1/30 of the output slew that the probe saw at that load, from 1 to 50 ps |
+| pin capacitance | charge from the pin's source over VDD at the first slew, every output at the first load, each edge averaged over the side states |
+| leakage | power from every source at the operating point of each input state |
+| internal energy | energy from VDD less leakage over the window, and less C VDD^2 on a rising output where the supply energy grows with the load at least half as fast as C VDD^2 does |
+
+The supply energy of a pass-through output hardly grows with its load,
+because the input pin charges it, so no C VDD^2 is taken off there. The
+Verilog models in `verilog/` take their `specify` delays from the tt Liberty
+at the kit's middle slew (329.4 ps) and four sg13g2_inv_1 inputs of load
+(11.47 fF).
+
+COST_TABLE
+
+## 5. Tools
 
 The tools below are used where the machine has them.
 

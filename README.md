@@ -109,7 +109,16 @@ Verilog models in `verilog/` take their `specify` delays from the tt Liberty
 at the kit's middle slew (329.4 ps) and four sg13g2_inv_1 inputs of load
 (11.47 fF).
 
-COST_TABLE
+The cost of a corner is given below. It is the sum of the seconds of every
+ngspice run, which the characteriser keeps in its results, from `bash .ci/run`
+in a clean clone at commit 9e1908c on 8 cores, where the stage took 226 s.
+Under `taskset -c 0,1` the same stage took 949 s, within the 20 minutes that
+the CI budget gives characterisation on 2 cores.
+
+| Corner | ngspice runs | Transients | Core-minutes |
+|--------|--------------|------------|--------------|
+| tt | 226 | 3,772 | 16.3 |
+| ss | 223 | 3,625 | 13.2 |
 
 ## 5. Tools
 
@@ -120,10 +129,11 @@ The tools below are used where the machine has them.
 | signoff | sign-off of the library |
 | Magic 8.3 | the leaves' transistors from the kit's `sg13g2::sg13_lv_nmos_draw` and `sg13_lv_pmos_draw` |
 | KLayout 0.30 (Python module `klayout`) | placement, wiring, LEF writing, checks |
-| ngspice 45 | review benches, and sign-off's simulations |
+| ngspice 45 | characterisation, review benches, the pass-through bench, and sign-off's simulations |
 | netgen | LVS inside sign-off |
 | Yosys 0.69 | the kit composite adder of the study, in a unit test |
 | OpenROAD (with the flow scripts' ihp-sg13g2 power grid in `$FLOW_HOME`) | the routed block in `block/` |
+| Icarus Verilog | compiles the generated Verilog models in a unit test |
 | Python 3.11 with pytest | build scripts and unit tests |
 
 The Python packages come from `pyproject.toml` (`klayout`, and `pytest` for the
@@ -137,8 +147,9 @@ signal pin the gate and diffusion areas that it reaches, as the kit's LEF
 does.
 
 Each cell's function, ports, pass-through pins and width are written once, in
-`cells/CELL/cell.toml`. The build's cell list, the Verilog models
-(`python -m sprat.verilog`) and the Liberty files are made from these records.
+`cells/CELL/cell.toml`. The build's cell list, the characteriser's arcs, the
+Liberty pins and the Verilog models (`python -m sprat.verilog`) are made from
+these records.
 
 The adders' recipes draw their transistors themselves rather than with
 Magic's generator, because a generated device carries its own contacts and

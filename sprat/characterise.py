@@ -4,9 +4,8 @@
 import argparse
 import itertools
 import json
+import math
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -82,10 +81,16 @@ class Grid:
         return [(i, j) for i in range(len(self.slews)) for j in range(len(self.loads))]
 
     @property
-    def corners_and_middle(self):
-        """The 3 x 3 grid of the first, middle and last indices."""
+    def thirds(self):
+        """Rows and columns of the first, middle and last indices."""
         rows = sorted({0, len(self.slews) // 2, len(self.slews) - 1})
         columns = sorted({0, len(self.loads) // 2, len(self.loads) - 1})
+        return rows, columns
+
+    @property
+    def corners_and_middle(self):
+        """The 3 x 3 grid of the first, middle and last indices."""
+        rows, columns = self.thirds
         return [(i, j) for i in rows for j in columns]
 
 
@@ -370,6 +375,8 @@ def parse_points(output, expected, width, label):
             values = [float(field) for field in fields]
         except ValueError:
             raise CharacteriseError(f"{label}: point {tag} has a value that is not a number: '{rest.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise CharacteriseError(f"{label}: point {tag} has a value that is not finite: '{rest.strip()}'")
         if len(values) != width:
             raise CharacteriseError(f"{label}: point {tag} has {len(values)} of {width} values "
                                     f"(a measurement fell outside its window)")
@@ -415,11 +422,10 @@ def netlist_text(cell, extracted=EXTRACTED):
 
 
 def extract(cells, config=CONFIG):
-    if shutil.which("signoff") is None:
-        raise CharacteriseError("signoff not found on PATH, so no netlist can be extracted")
-    result = subprocess.run(["signoff", "extract", config, *cells], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise CharacteriseError(f"signoff extract failed:\n{result.stdout[-800:]}{result.stderr[-800:]}")
+    try:
+        spice.extract(cells, config)
+    except spice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 class Runner:
@@ -626,7 +632,7 @@ def characterise(cells, corner, grid, netlists, build=BUILD, ngspice="ngspice", 
     for name, arc, label, output_rise, count, result in run(sweep_one, jobs):
         sweeps.setdefault((name, arc), {})[(label, output_rise, count)] = result
 
-    # pins and leakage
+    # pin capacitance
     pin_jobs = [(record.name, pin) for record in cells for pin in record.inputs]
     pins = run(lambda job: (job, runners[job[0]].pin(job[1])), pin_jobs)
 

@@ -64,13 +64,11 @@ def characteristic(function, *arguments):
         raise LibertyError(str(error)) from None
 
 
-def when_template(header):
-    """3 x 3 template of the first, middle and last kit indices."""
-    block = characteristic(characterise.template_block, header, "lu_table_template", DELAY_TEMPLATE)
-    slews = characteristic(characterise.index_values, block, 1)
-    loads = characteristic(characterise.index_values, block, 2)
-    first = [slews[0], slews[len(slews) // 2], slews[-1]]
-    second = [loads[0], loads[len(loads) // 2], loads[-1]]
+def when_template(grid):
+    """3 x 3 template on the points that the characteriser sweeps under a when."""
+    rows, columns = grid.thirds
+    first = [grid.slews[i] * 1e9 for i in rows]
+    second = [grid.loads[j] * 1e12 for j in columns]
     return [f"  lu_table_template ({WHEN_TEMPLATE}) {{",
             "    variable_1 : input_net_transition;",
             "    variable_2 : total_output_net_capacitance;",
@@ -225,7 +223,7 @@ def render(corner, cells, results):
              f"library ({corner.library}) {{"]
     lines += [line for line in header.splitlines()]
     lines += [f"  voltage_map (VDD, {corner.vdd:.2f});", "  voltage_map (VSS, 0);"]
-    lines += when_template(header)
+    lines += when_template(characteristic(characterise.kit_grid, corner))
     for record in cells:
         lines += cell_group(record, results[record.name])
     lines += ["}", ""]

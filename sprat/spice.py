@@ -10,6 +10,8 @@ from pathlib import Path
 
 from sprat import kit
 
+ROOT = Path(__file__).resolve().parents[1]
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(.*?)\s*$")
 SPICEINIT_EXTRA = "\n* sprat runs\nset num_threads=1\nset rndseed=1\n"
 
@@ -65,6 +67,15 @@ def run(deck_name, folder, label, ngspice="ngspice"):
         tail = "\n".join(result.stderr.strip().splitlines()[-5:])
         raise SpiceError(f"{label}: ngspice exited {result.returncode} in {folder}\n{tail}")
     return result.stdout
+
+
+def extract(cells, config="signoff/sprat.toml"):
+    """Netlists of the cells, layout and kit cells alike, by signoff extract into build/extracted."""
+    if shutil.which("signoff") is None:
+        raise SpiceError("signoff not found on PATH, so no netlist can be extracted")
+    result = subprocess.run(["signoff", "extract", config, *cells], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SpiceError(f"signoff extract failed:\n{result.stdout[-800:]}{result.stderr[-800:]}")
 
 
 def parse_figures(output, expected, label="ngspice"):

@@ -6,8 +6,6 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -691,12 +689,10 @@ def run_group(group, corner, mode="extracted", build=BUILD, extracted_dir=None, 
 
 
 def extract(cells, config="signoff/sprat.toml"):
-    command = ["signoff", "extract", config, *cells]
-    if shutil.which("signoff") is None:
-        raise StudyError("signoff not found on PATH, so no netlist can be extracted")
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise StudyError(f"signoff extract failed:\n{result.stdout[-800:]}{result.stderr[-800:]}")
+    try:
+        spice.extract(cells, config)
+    except spice.SpiceError as error:
+        raise StudyError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------

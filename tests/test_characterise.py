@@ -129,6 +129,7 @@ def test_every_point_answers():
     ("point 0,0 1 2 3\n", "no line for point 0,1"),
     ("point 0,0 1 2 3\npoint 0,1 4 5\n", "2 of 3 values"),
     ("point 0,0 1 2 3\npoint 0,1 4 5 six\n", "not a number"),
+    ("point 0,0 1 2 3\npoint 0,1 4 5 nan\n", "not finite"),
     (LINES + "point 0,1 4 5 6\n", "printed twice"),
     (LINES + "point 9,9 1 2 3\n", "unexpected point 9,9"),
     ("", "no line for point 0,0, 0,1"),

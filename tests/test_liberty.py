@@ -165,8 +165,7 @@ def test_kit_without_that_corner_fails():
 
 
 def test_three_point_template():
-    header, _ = liberty.kit_header(corners.get("tt"))
-    lines = liberty.when_template(header)
+    lines = liberty.when_template(characterise.kit_grid(corners.get("tt")))
     assert 'index_1 ("0.0186, 0.3294, 2.5074");' in lines[3]
     assert 'index_2 ("0.001, 0.0648, 0.3");' in lines[4]
 

@@ -169,3 +169,9 @@ def test_workers_follow_the_affinity(monkeypatch, cores, expected):
 def test_workers_never_below_one(monkeypatch):
     monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: set())
     assert spice.workers() == 1
+
+
+def test_extraction_without_signoff_fails(monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(spice.SpiceError, match="signoff not found on PATH"):
+        spice.extract(["sprat_mux2_tg_1"])

@@ -392,6 +392,73 @@ ha16s-ff         sprat_ha_1         16  2096      1435    661         135       
 ha16s-fg         sprat_ha_1         16  2338      1588    750         135         112          0, 0
 ===============  =================  ==  ========  ======  ==========  ==========  ===========  ==============  ======
 
+3. Sizing on the layout
+=======================
+
+The schematic search left out the diffusion and wiring of the drawn cells,
+which after extraction raised the hybrid adder's energy by two thirds and
+both adders' delays by a third or more (section 5.1). The full adders are
+therefore sized again by a second search, whose candidates are the layout
+model of their own drawing, against the extracted kit composite in the same
+run. ``make sizing`` runs it (``python -m sprat.sizing``), outside CI.
+
+3.1 Layout model
+----------------
+
+A candidate's schematic is drawn by its cell's recipe (``sprat/cells/``),
+and every device side gets the area and perimeter of the diffusion node that
+the strip placer draws for it. A node's area and perimeter, gate edges
+included, are shared equally by the device sides that touch it, as Magic's
+extraction books them. The devices carry ``pre_layout=0``, as in the
+extracted netlists. Every pair of nets gets the wiring capacitance of the
+cell's floorplan, read from ``cells/CELL/wiring.csv``, which ``python -m
+sprat.model wiring CELL`` writes from the cell's extracted netlist. A unit
+test compares the model with ``signoff extract``, device by device and net by
+net, at the drawn sizes and at a wider sizing drawn by the same recipe.
+
+3.2 Batches
+-----------
+
+Each batch below was written into this report before it ran. A mirror
+candidate ``mirror28-XYZ`` has its carry stage at level X, its sum stage at Y
+and its output inverters at Z, with the levels of section 2 and these four
+more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12
+
+   * - Level
+     - NMOS W (um)
+     - PMOS W (um)
+   * - h
+     - 0.22
+     - 0.42
+   * - i
+     - 0.30
+     - 0.55
+   * - j
+     - 0.36
+     - 0.64
+   * - k
+     - 0.42
+     - 0.74
+
+The batches are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - Batch
+     - Cell
+     - Candidates
+   * - 1
+     - sprat_fa_mirror_1
+     - carry stage b, h, i, j or k, sum stage a, b, h or i, output
+       inverters e, f or g (60 candidates, on the wiring of the floorplan
+       drawn at mirror28-bae)
+
 3. Chosen designs
 =================
 

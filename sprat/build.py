@@ -19,16 +19,22 @@ def recipe(name):
     return importlib.import_module(f"sprat.cells.{name}")
 
 
+def draw(module, device_gds, schematic=None):
+    """The cell of one recipe, drawn from its own schematic or from the one given."""
+    record = records.load(module.NAME)
+    cell = layout.CellLayout(module.NAME, record.sites, device_gds, schematic=schematic)
+    module.draw(cell)
+    cell.frame()
+    return cell
+
+
 def build_cells(names, build=BUILD):
     modules = [recipe(name) for name in names]
     wanted = [device for module in modules for device in getattr(module, "DEVICES", [])]
     device_gds = devices.build(wanted, build / "devices") if wanted else {}
     paths = {}
     for module in modules:
-        record = records.load(module.NAME)
-        cell = layout.CellLayout(module.NAME, record.sites, device_gds)
-        module.draw(cell)
-        cell.frame()
+        cell = draw(module, device_gds)
         paths[module.NAME] = cell.write(build / "gds" / f"{module.NAME}.gds")
     return paths
 

@@ -44,8 +44,10 @@ class CellLayout:
         table = table or template.load()
         return round(sites * table["site_width"], 3), round(2 * table["row_height"], 3)
 
-    def __init__(self, name, sites, device_gds, table=None):
+    def __init__(self, name, sites, device_gds, table=None, schematic=None):
         self.table = table or template.load()
+        self.schematic = schematic
+        self.strips = []
         self.name = name
         self.sites = sites
         self.width, self.height = self.size(sites, self.table)

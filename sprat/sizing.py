@@ -7,10 +7,12 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
-from sprat import corners, kit, spice, study
+from sprat import corners, kit, model, spice, study
 
 BUILD = study.BUILD.parent / "sizing"
+MODES = ("schematic", "layout")
 
 # ------------------------------------------------------------------------------
 # Circuits
@@ -213,6 +215,7 @@ class Candidate:
     name: str
     circuit: str
     sizes: tuple
+    batch: int = 0
 
     @property
     def target(self):
@@ -237,6 +240,13 @@ class Candidate:
     def label(self):
         return self.name.replace("-", "_")
 
+    def layout_netlist(self, folder):
+        """The candidate drawn by its cell's recipe, through the layout model."""
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{self.label}.cdl"
+        path.write_text(self.cdl(self.target))
+        return model.annotated(self.target, path, model.load_wiring(self.target), name=self.label)
+
     def dut(self):
         if self.target == "sprat_ha_1":
             return study.Dut(self.label, self.label, tuple(self.ports.split()), ("A", "B"), study.HALF)
@@ -256,23 +266,36 @@ def run_one(dut, corner, build, netlists, ngspice):
 
 
 def run_candidates(candidates, corner="tt", build=BUILD, workers=None, ngspice="ngspice",
-                   extracted_dir=None):
-    """Runs the kit bars and every candidate, each in a deck of its own; returns {name: figures or error}."""
-    inverter = study.extracted("sg13g2_inv_1", extracted_dir or study.ROOT / "build" / "extracted")
+                   extracted_dir=None, mode="schematic"):
+    """Runs the kit bars and every candidate, each in a deck of its own; returns {name: figures or error}.
+
+    In schematic mode the kit cells are their schematics; in layout mode they
+    are extracted and each candidate is the layout model of its drawing.
+    """
+    if mode not in MODES:
+        raise study.StudyError(f"unknown mode '{mode}'")
+    folder = Path(extracted_dir or study.ROOT / "build" / "extracted")
+    inverter = study.extracted("sg13g2_inv_1", folder)
     jobs = []
-    for bar in sorted(set(KIT_BARS.values())):
+    for bar in sorted({KIT_BARS[candidate.target] for candidate in candidates}):
         dut = study.DUTS[bar]
-        parts = [study.schematic(cell) for cell in dut.parts]
-        jobs.append((bar, dut, parts + [inverter]))
+        if mode == "layout":
+            parts = [study.extracted(cell, folder) for cell in dut.parts]
+        else:
+            parts = [study.schematic(cell) for cell in dut.parts]
+        jobs.append((bar, dut, lambda parts=parts: parts + [inverter]))
     for candidate in candidates:
-        text = study.cdl_to_spice(candidate.cdl(candidate.label))
-        jobs.append((candidate.name, candidate.dut(), [text, inverter]))
+        if mode == "layout":
+            text = lambda candidate=candidate: [candidate.layout_netlist(build / "netlists"), inverter]
+        else:
+            text = lambda candidate=candidate: [study.cdl_to_spice(candidate.cdl(candidate.label)), inverter]
+        jobs.append((candidate.name, candidate.dut(), text))
 
     def attempt(job):
         name, dut, netlists = job
         try:
-            return name, run_one(dut, corner, build, netlists, ngspice)
-        except (study.StudyError, kit.KitError, OSError) as error:
+            return name, run_one(dut, corner, build, netlists(), ngspice)
+        except (study.StudyError, kit.KitError, model.ModelError, OSError) as error:
             return name, {"error": str(error)}
 
     # one run folder a worker and one ngspice thread a run, so never more workers than cores
@@ -294,6 +317,10 @@ LEVELS = {
     "e": (0.42, 0.64),
     "f": (0.55, 0.84),
     "g": (0.74, 1.12),
+    "h": (0.22, 0.42),
+    "i": (0.30, 0.55),
+    "j": (0.36, 0.64),
+    "k": (0.42, 0.74),
 }
 
 HYBRID_GROUPS = ("inv", "xnor", "h", "sum", "carry")
@@ -344,13 +371,42 @@ def half_candidates():
 
 
 def candidates():
+    """The schematic search, which sized the first adders and sprat_ha_1."""
     return hybrid_candidates() + mirror_candidates() + half_candidates()
 
 
-def by_name(name):
-    for candidate in candidates():
-        if candidate.name == name:
-            return candidate
+# ------------------------------------------------------------------------------
+# Layout batches
+# ------------------------------------------------------------------------------
+
+MIRROR_GROUPS = ("carry", "sum", "out")
+
+
+def mirror_batch(batch, carries, sums, outs):
+    return [Candidate(f"mirror28-{carry}{total}{out}", "mirror28",
+                      tuple(zip(MIRROR_GROUPS, (LEVELS[carry], LEVELS[total], LEVELS[out]))), batch)
+            for carry in carries for total in sums for out in outs]
+
+
+def layout_candidates():
+    """The layout-model search of the full adders, batch by batch as written in the study report."""
+    return mirror_batch(1, "bhijk", "abhi", "efg")
+
+
+def by_batch(numbers):
+    found = [candidate for candidate in layout_candidates() if candidate.batch in numbers]
+    if not found:
+        raise KeyError(f"no candidate in batch {', '.join(str(number) for number in numbers)}")
+    return found
+
+
+def by_name(name, mode=None):
+    """A candidate of the layout batches or of the schematic search; equal names hold equal sizes."""
+    lists = {"layout": layout_candidates, "schematic": candidates}
+    for key in ([mode] if mode else MODES[::-1]):
+        for candidate in lists[key]():
+            if candidate.name == name:
+                return candidate
     raise KeyError(f"no candidate '{name}'")
 
 
@@ -359,20 +415,29 @@ def by_name(name):
 # ------------------------------------------------------------------------------
 
 def choose(results, candidate_list):
-    """{target: name} of the least-energy candidate no slower than its kit bar on each output."""
+    """{target: name}: the least-energy candidate within its kit bar's delay, else the fastest
+    candidate below the bar's energy, else None."""
     chosen = {}
-    for target, bar in KIT_BARS.items():
+    for target in sorted({candidate.target for candidate in candidate_list}):
+        bar = KIT_BARS[target]
         if "error" in results.get(bar, {"error": "not run"}):
             raise study.StudyError(f"the kit bar {bar} has no figures, so nothing can be chosen")
-        limits = {output: value[0] for output, value in results[bar]["worst_ps"].items()}
-        fitting = []
+        limits = study.worst_delays(results[bar])
+        fitting, cheaper = [], []
         for candidate in candidate_list:
             figures = results.get(candidate.name)
             if candidate.target != target or figures is None or "error" in figures:
                 continue
-            if all(figures["worst_ps"][output][0] <= limit for output, limit in limits.items()):
-                fitting.append((figures["energy_fj"]["total"], candidate.name))
-        chosen[target] = min(fitting)[1] if fitting else None
+            figure = study.delay_figure(study.worst_delays(figures), limits)
+            energy = figures["energy_fj"]["total"]
+            if figure <= 1.0:
+                fitting.append((energy, candidate.name))
+            if energy < results[bar]["energy_fj"]["total"]:
+                cheaper.append((figure, energy, candidate.name))
+        if fitting:
+            chosen[target] = min(fitting)[1]
+        else:
+            chosen[target] = min(cheaper)[2] if cheaper else None
     return chosen
 
 
@@ -408,25 +473,41 @@ def cdl_file(name, cell):
 def candidate_rows(results, candidate_list, chosen):
     picked = set(chosen.values())
     rows = [["candidate", "cell", "T", "total fJ", "own fJ", "drivers fJ", "worst S ps", "worst CO ps",
-             "glitches S, CO", ""]]
-    for name in sorted(set(KIT_BARS.values())):
-        rows.append(_row(name, study.DUTS[name].cell, "", results.get(name), ""))
+             "delay figure", "glitches S, CO", ""]]
+    bars = sorted({KIT_BARS[candidate.target] for candidate in candidate_list})
+    for name in bars:
+        rows.append(_row(name, study.DUTS[name].cell, "", results.get(name), None, ""))
     for candidate in candidate_list:
         mark = "chosen" if candidate.name in picked else ""
         rows.append(_row(candidate.name, candidate.target, str(candidate.netlist().transistors()),
-                         results.get(candidate.name), mark))
+                         results.get(candidate.name), results.get(KIT_BARS[candidate.target]), mark))
     return rows
 
 
-def _row(name, cell, count, figures, mark):
+def _row(name, cell, count, figures, bar, mark):
     if figures is None or "error" in figures:
         reason = "not run" if figures is None else figures["error"].splitlines()[0][:60]
-        return [name, cell, count, "-", "-", "-", "-", "-", "-", reason]
+        return [name, cell, count, "-", "-", "-", "-", "-", "-", "-", reason]
     energy = figures["energy_fj"]
+    figure = "-"
+    if bar is not None and "error" not in bar:
+        figure = f"{study.delay_figure(study.worst_delays(figures), study.worst_delays(bar)):.3f}"
     return [name, cell, count, f"{energy['total']:.0f}", f"{energy['cell']:.0f}",
             f"{energy['drivers']:.0f}", f"{figures['worst_ps']['S'][0]:.0f}",
-            f"{figures['worst_ps']['CO'][0]:.0f}",
+            f"{figures['worst_ps']['CO'][0]:.0f}", figure,
             f"{figures['glitches']['S']}, {figures['glitches']['CO']}", mark]
+
+
+def results_path(mode, corner):
+    return BUILD / mode / corner / "results.json"
+
+
+def load_results(mode, corner):
+    path = results_path(mode, corner)
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise study.StudyError(f"cannot read {path}: {error}") from None
 
 
 def main(argv=None):
@@ -438,12 +519,16 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog="python -m sprat.sizing")
     parser.add_argument("--corner", default="tt", choices=known)
+    parser.add_argument("--mode", default="layout", choices=MODES,
+                        help="layout: the full adders' batches on the layout model; schematic: the first search")
+    parser.add_argument("--batch", type=int, action="append", metavar="N",
+                        help="run only this layout batch; may be repeated")
     parser.add_argument("--only", action="append", metavar="CANDIDATE",
                         help="run only this candidate (and the kit bars); may be repeated")
     parser.add_argument("--cdl", nargs=2, metavar=("CANDIDATE", "CELL"),
                         help="print the schematic of a candidate as the given cell, and stop")
     parser.add_argument("--report", action="store_true",
-                        help="print the candidate table of the last search as reStructuredText, and stop")
+                        help="print the candidate table of the saved results as reStructuredText, and stop")
     parser.add_argument("--workers", type=int, default=spice.workers(),
                         help="parallel runs, at most the cores this process may use")
     parser.add_argument("--ngspice", default=os.environ.get("SPRAT_NGSPICE", "ngspice"))
@@ -451,25 +536,40 @@ def main(argv=None):
 
     if args.workers < 1:
         parser.error(f"--workers must be at least 1, not {args.workers}")
+    if args.batch and args.mode != "layout":
+        parser.error("--batch names a layout batch")
 
     try:
         if args.cdl:
             print(cdl_file(*args.cdl), end="")
             return 0
-        candidate_list = [by_name(name) for name in args.only] if args.only else candidates()
+        everything = layout_candidates() if args.mode == "layout" else candidates()
+        if args.only:
+            candidate_list = [by_name(name, args.mode) for name in args.only]
+        elif args.batch:
+            candidate_list = by_batch(args.batch)
+        else:
+            candidate_list = everything
         if args.report:
-            path = BUILD / args.corner / "results.json"
-            try:
-                saved = json.loads(path.read_text())
-            except (OSError, ValueError) as error:
-                raise study.StudyError(f"cannot read {path}: {error}") from None
-            print(study.simple_table(candidate_rows(saved["results"], candidate_list, saved["chosen"])))
+            saved = load_results(args.mode, args.corner)
+            ran = [candidate for candidate in everything if candidate.name in saved["results"]]
+            print(study.simple_table(candidate_rows(saved["results"], ran, saved["chosen"])))
             return 0
         study.find_ngspice(args.ngspice)
-        study.extract(["sg13g2_inv_1"])
-        results = run_candidates(candidate_list, args.corner, BUILD, args.workers, args.ngspice)
-        chosen = choose(results, candidate_list)
-    except (study.StudyError, kit.KitError, KeyError) as error:
+        needed = ["sg13g2_inv_1"]
+        if args.mode == "layout":
+            needed += sorted({part for candidate in candidate_list
+                              for part in study.DUTS[KIT_BARS[candidate.target]].parts})
+        study.extract(needed)
+        results = run_candidates(candidate_list, args.corner, BUILD / args.mode, args.workers, args.ngspice,
+                                 mode=args.mode)
+        saved = {"results": {}}
+        if results_path(args.mode, args.corner).is_file():
+            saved = load_results(args.mode, args.corner)
+        saved["results"].update(results)
+        ran = [candidate for candidate in everything if candidate.name in saved["results"]]
+        chosen = choose(saved["results"], ran)
+    except (study.StudyError, kit.KitError, model.ModelError, KeyError) as error:
         print(f"sizing: {error.args[0]}", file=sys.stderr)
         return 1
 
@@ -478,10 +578,11 @@ def main(argv=None):
     for target, name in chosen.items():
         committed = CHOSEN.get(target)
         note = "" if name == committed else f" (committed schematic: {committed})"
-        print(f"{target}: {name or 'no candidate meets the kit delay'}{note}")
-    out = BUILD / args.corner / "results.json"
+        print(f"{target}: {name or 'no candidate meets the kit delay or saves energy'}{note}")
+    out = results_path(args.mode, args.corner)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"chosen": chosen, "results": results}, indent=1) + "\n")
+    saved["chosen"] = chosen
+    out.write_text(json.dumps(saved, indent=1) + "\n")
     failed = [name for name, figures in results.items() if "error" in figures]
     for name in failed:
         print(f"sizing: {name}: {results[name]['error']}", file=sys.stderr)

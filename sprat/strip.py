@@ -88,7 +88,7 @@ class Placer:
 
     def __init__(self, cell, cdl_path=None):
         self.cell = cell
-        cdl_path = cdl_path or records.CELLS_DIR / cell.name / f"{cell.name}.cdl"
+        cdl_path = cdl_path or cell.schematic or records.CELLS_DIR / cell.name / f"{cell.name}.cdl"
         self.ports, self.devices = cdl.read(cdl_path, cell.name)
         self.placed = {}
 
@@ -154,7 +154,9 @@ class Placer:
             after.x = x
 
         self._draw(kind, edge, direction, nodes, gates)
-        return Strip(band, nodes, gates)
+        placed = Strip(band, nodes, gates)
+        self.cell.strips.append(placed)
+        return placed
 
     @staticmethod
     def _reach(node, width):

@@ -233,18 +233,20 @@ LOCAL_CELLS = {"study_kit_fa": KIT_ADDER, "study_kit_ha": KIT_HALF_ADDER}
 
 @dataclass(frozen=True)
 class Group:
-    """Cells simulated in one deck, with the energy ratios that it prints."""
+    """Cells simulated in one deck, with the energy ratios that it prints and its delay figures."""
     name: str
     title: str
     duts: tuple
     ratios: tuple = ()
+    delays: tuple = ()
 
 
 GROUPS = {
     "adders": Group("adders", "full adders beside the kit composite",
                     (DUTS["hyb"], DUTS["mirror"], DUTS["kit"]),
                     (("energy_ratio", "hyb", "mirror"), ("kit_ratio", "hyb", "kit"),
-                     ("mirror_kit_ratio", "mirror", "kit"))),
+                     ("mirror_kit_ratio", "mirror", "kit")),
+                    (("hybrid_delay_ratio", "hyb", "kit"), ("mirror_delay_ratio", "mirror", "kit"))),
     "half": Group("half", "half adder beside the kit's xor2 and and2",
                   (DUTS["ha"], DUTS["kitha"]), (("half_kit_ratio", "ha", "kitha"),)),
     "xnor": Group("xnor", "hybrid XNOR beside the kit's xnor2 and xor2",
@@ -253,6 +255,26 @@ GROUPS = {
     "mux": Group("mux", "transmission-gate mux beside the kit's mux2",
                  (DUTS["mux"], DUTS["kitmux"]), (("mux_kit_ratio", "mux", "kitmux"),)),
 }
+
+
+def delay_figure(worst_ps, bar_ps):
+    """Larger of each output's worst delay over the bar's worst delay on the same output."""
+    if not bar_ps:
+        raise StudyError("no bar delays to compare with")
+    if set(worst_ps) != set(bar_ps):
+        raise StudyError(f"outputs {', '.join(sorted(worst_ps))} do not match the bar's "
+                         f"{', '.join(sorted(bar_ps))}")
+    ratios = []
+    for output, bar in bar_ps.items():
+        if not bar > 0:
+            raise StudyError(f"the bar's worst {output} delay is {bar} ps")
+        ratios.append(worst_ps[output] / bar)
+    return max(ratios)
+
+
+def worst_delays(cell):
+    """{output: worst delay in ps} of one cell's figures."""
+    return {output: value[0] for output, value in cell["worst_ps"].items()}
 
 
 def significant(function, inputs):
@@ -645,6 +667,9 @@ def figures(group, output, waves_path):
             "delays_ps": {output: {f"{a}>{b}": delay for (a, b), delay in matrix.items()}
                           for output, matrix in analysis["delays"].items()},
         }
+    for name, label, bar in group.delays:
+        cells = results["cells"]
+        results["ratios"][name] = delay_figure(worst_delays(cells[label]), worst_delays(cells[bar]))
     return results
 
 
@@ -809,8 +834,11 @@ def post():
         output = (folder / "run.log").read_text()
     except OSError as error:
         raise StudyError(f"cannot read {folder / 'run.log'}: {error.strerror}") from None
-    results = figures(GROUPS["adders"], output, folder / WAVES)
-    print("\n".join(printed_figures(results)))
+    group = GROUPS["adders"]
+    results = figures(group, output, folder / WAVES)
+    lines = printed_figures(results)
+    lines += [f"{name} = {results['ratios'][name]:.4f}" for name, _, _ in group.delays]
+    print("\n".join(lines))
     return 0
 
 

@@ -6,7 +6,7 @@ SOURCES := $(wildcard sprat/*.py sprat/cells/*.py cells/*/*.cdl cells/*/cell.tom
 
 export PDK := ihp-sg13g2
 
-.PHONY: all layouts lef extract characterise liberty views test unit signoff template update-views \
+.PHONY: all layouts rail-band lef extract characterise liberty views test unit signoff template update-views \
         datasheets review study sizing deck block clean
 
 all: layouts views block
@@ -15,10 +15,13 @@ all: layouts views block
 # Build
 # ------------------------------------------------------------------------------
 
-layouts: build/gds/.stamp
+layouts: build/gds/.stamp rail-band
 build/gds/.stamp: $(SOURCES)
 	$(PYTHON) -m sprat.build
 	touch $@
+
+rail-band: build/gds/.stamp
+	$(PYTHON) -m sprat.checks rail-band
 
 lef: layouts
 	$(PYTHON) -m sprat.views --out build/lef
@@ -83,12 +86,12 @@ BLOCK := build/block/sprat_block.gds
 block: $(BLOCK)
 $(BLOCK): build/gds/.stamp $(wildcard block/*.v block/*.sdc block/*.tcl block/*.py lef/*.lef lib/*.lib) sprat/block.py
 	@start=$$(date +%s); mkdir -p build/block; \
-	$(PYTHON) -m sprat.block block/sprat_block.v || exit 1; \
+	$(PYTHON) -m sprat.block block/sprat_block.v --stripes build/block/sprat_block_in.v || exit 1; \
 	if ! BLOCK_OUT=build/block openroad -exit -no_init block/sprat_block.tcl > build/block/openroad.log 2>&1; then \
 	  tail -20 build/block/openroad.log; echo "block: openroad failed, see build/block/openroad.log"; exit 1; \
 	fi; \
 	$(PYTHON) block/stream.py build/block/sprat_block.def $@ || exit 1; \
-	$(PYTHON) -m sprat.block build/block/sprat_block.v || exit 1; \
+	$(PYTHON) -m sprat.block build/block/sprat_block.v --def build/block/sprat_block.def || exit 1; \
 	echo "=== block: $$(( $$(date +%s) - start )) s"
 
 # ------------------------------------------------------------------------------

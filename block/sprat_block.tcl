@@ -19,7 +19,7 @@ foreach lef [lsort [glob lef/sprat_*.lef]] {
 }
 read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_liberty lib/sprat_tt_1p20V_25C.lib
-read_verilog block/sprat_block.v
+read_verilog $out/sprat_block_in.v
 link_design sprat_block
 read_sdc block/sprat_block.sdc
 
@@ -34,6 +34,56 @@ make_tracks
 place_pins -hor_layers Metal3 -ver_layers Metal2
 source $platform/pdn.tcl
 pdngen
+
+# ------------------------------------------------------------------------------
+# Stripe instances
+# ------------------------------------------------------------------------------
+# Each cell that carries Metal2 comes twice in the netlist, as
+# stripe_vss_CELL and stripe_vdd_CELL. Each is centred on a vertical stripe
+# of its net and fixed before placement, so that the grid's via stacks land
+# on its rails.
+set block [ord::get_db_block]
+set core  [$block getCoreArea]
+set site  [[lindex [$block getRows] 0] getSite]
+
+proc stripe_centre {block core net} {
+  foreach swire [[$block findNet $net] getSWires] {
+    foreach wire [$swire getWires] {
+      if {[$wire isVia] || [$wire getWireShapeType] ne "STRIPE" || [$wire getDY] <= [$wire getDX]} { continue }
+      set centre [expr {([$wire xMin] + [$wire xMax]) / 2}]
+      if {$centre > [$core xMin] && $centre < [$core xMax]} { return $centre }
+    }
+  }
+  error "no vertical $net stripe inside the core"
+}
+
+set stripes 0
+set micron [$block getDbUnitsPerMicron]
+foreach net {VSS VDD} {
+  set y [$core yMin]
+  foreach inst [$block getInsts] {
+    set name [$inst getName]
+    if {![string match "stripe_[string tolower $net]_*" $name]} { continue }
+    set centre [stripe_centre $block $core $net]
+    set width  [[$inst getMaster] getWidth]
+    set height [[$inst getMaster] getHeight]
+    set step   [$site getWidth]
+    set x [expr {[$core xMin] + round(($centre - $width / 2.0 - [$core xMin]) / double($step)) * $step}]
+    if {$x < [$core xMin] || $x + $width > [$core xMax] || $y + $height > [$core yMax]} {
+      error "$name does not fit under the $net stripe inside the core"
+    }
+
+    # odb's FIRM is written as FIXED in the DEF
+    $inst setOrient R0
+    $inst setLocation $x $y
+    $inst setPlacementStatus FIRM
+    puts [format "stripe instance %s: (%.2f, %.2f) under the %s stripe at x = %.2f" \
+      $name [expr {double($x) / $micron}] [expr {double($y) / $micron}] $net [expr {double($centre) / $micron}]]
+    set y [expr {$y + $height}]
+    incr stripes
+  }
+}
+if {$stripes == 0} { puts "stripe instances: none, no cell carries Metal2" }
 
 # ------------------------------------------------------------------------------
 # Placement

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# block.py: driver and pass-through checks of the block netlist
+# block.py: netlist, stripe instance and via stack checks of the block
 # ------------------------------------------------------------------------------
 import argparse
 import re
@@ -9,7 +9,9 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from sprat import kit, records
+from sprat import kit, records, template
+from sprat.gds import read_cell
+from sprat.layout import LAYERS
 
 KIT_VERILOG = "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
 DIRECTIONS  = ("input", "output", "inout")
@@ -23,6 +25,10 @@ TOKEN       = re.compile(r"\\(?P<escaped>\S+)"
                          r"|(?P<number>\d+)"
                          r"|(?P<symbol>[().,;:\[\]{}=#])")
 SPACE       = re.compile(r"\s*")
+GDS         = Path("build") / "gds"
+STRIPE      = "stripe_{net}_{cell}"
+SUPPLY_NETS = ("VSS", "VDD")
+ROTATED     = ("E", "W", "FE", "FW")
 
 
 class BlockError(RuntimeError):
@@ -45,6 +51,7 @@ class Module:
     directions: dict = field(default_factory=dict)
     instances: list = field(default_factory=list)
     assigns: list = field(default_factory=list)
+    end: int = 0
 
 
 # ------------------------------------------------------------------------------
@@ -253,6 +260,7 @@ def _module(reader):
         if text is None:
             raise BlockError(f"{reader.path}: module {module.name} has no endmodule")
         if text == "endmodule":
+            module.end = reader.peek()[2]
             reader.take()
             return module
         if text in DIRECTIONS:
@@ -275,14 +283,17 @@ def _module(reader):
             reader.fail()
 
 
+def _read_text(path):
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BlockError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from None
+
+
 def read(netlist_path):
     """{module name: Module} of a structural netlist."""
     path = Path(netlist_path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BlockError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from None
-    reader = Reader(_tokens(text, path), path)
+    reader = Reader(_tokens(_read_text(path), path), path)
     modules = {}
     while reader.position < len(reader.tokens):
         module = _module(reader)
@@ -446,6 +457,191 @@ def block_faults(netlist_path, top=None, folder=records.CELLS_DIR):
 
 
 # ------------------------------------------------------------------------------
+# Stripe instances
+# ------------------------------------------------------------------------------
+
+def metal2_cells(names, gds=GDS):
+    """The cells among names whose layout in gds carries Metal2."""
+    carrying = []
+    for name in names:
+        layout, cell = read_cell(Path(gds) / f"{name}.gds", name, BlockError)
+        index = layout.find_layer(*LAYERS["metal2"])
+        if index is not None and not cell.begin_shapes_rec(index).at_end():
+            carrying.append(name)
+    return carrying
+
+
+def stripe_instances(cells):
+    """[(instance, cell, net)]: each cell once under a stripe of either supply."""
+    return [(STRIPE.format(net=net.lower(), cell=cell), cell, net) for cell in cells for net in SUPPLY_NETS]
+
+
+def flip_flop_outputs(module, cells, path):
+    """Nets driven by the kit's clocked cells, in netlist order."""
+    nets = []
+    for instance in module.instances:
+        pins = cells.get(instance.cell, {})
+        if pins.get("CLK") != "input":
+            continue
+        for pin, reference in instance.pins.items():
+            if pins.get(pin) == "output" and reference and reference[0] == "net":
+                net = _bit(module, reference, f"{path}:{instance.line}: {instance.name}")
+                if net not in nets:
+                    nets.append(net)
+    return nets
+
+
+def write_stripe_netlist(netlist_path, out_path, cells, top=None, folder=records.CELLS_DIR):
+    """Writes the netlist with the stripe instances of cells added; their inputs come from flip-flops."""
+    path = Path(netlist_path)
+    text = _read_text(path)
+    module = _top(read(path), top, path)
+    pins, rows = cell_pins(folder)
+    for cell in cells:
+        if cell not in rows:
+            raise BlockError(f"{cell} carries Metal2 but has no cell record")
+
+    lines = []
+    if cells:
+        sources = flip_flop_outputs(module, pins, path)
+        if not sources:
+            raise BlockError(f"{path}: no flip-flop output to drive the stripe instances")
+        lines.append("  // stripe instances, fixed under the power stripes by the block script\n")
+        count = 0
+        for name, cell, _ in stripe_instances(cells):
+            record = rows[cell]
+            connections = []
+            for pin in record.inputs:
+                connections.append(f".{pin}({sources[count % len(sources)]})")
+                count += 1
+            connections += [f".{pin}()" for pin in record.outputs]
+            lines.append(f"  {cell} {name} ({', '.join(connections)});\n")
+
+    body = text.splitlines(keepends=True)
+    body[module.end - 1:module.end - 1] = lines
+    header = f"// generated by python -m sprat.block from {path.name} and the cell layouts; do not edit\n"
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(out_path).write_text(header + "".join(body))
+
+
+# ------------------------------------------------------------------------------
+# Via stacks over the stripe instances
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Placement:
+    cell: str
+    x: int
+    y: int
+    orient: str
+
+
+def _statements(text, section, path, required=True):
+    match = re.search(rf"^\s*{section}\s+\d+\s*;(.*?)^\s*END\s+{section}\b", text, re.S | re.M)
+    if not match:
+        if required:
+            raise BlockError(f"{path}: no {section} section")
+        return []
+    statements = [statement.split() for statement in match.group(1).split(";") if statement.strip()]
+    for words in statements:
+        if len(words) < 2 or words[0] != "-":
+            raise BlockError(f"{path}: cannot read '{' '.join(words[:6])}' in {section}")
+    return statements
+
+
+def read_def(def_path):
+    """(database units a micron, {component: Placement}, {net: {(x, y): cut layers}}) of a routed DEF."""
+    path = Path(def_path)
+    text = _read_text(path)
+    units = re.search(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
+    if not units:
+        raise BlockError(f"{path}: no UNITS DISTANCE MICRONS")
+
+    # layers of each generated via
+    vias = {}
+    for words in _statements(text, "VIAS", path, required=False):
+        line = " ".join(words)
+        stack = re.search(r"\+\s*LAYERS\s+(\S+)\s+(\S+)\s+(\S+)", line)
+        layers = set(stack.groups()) if stack else set(re.findall(r"\+\s*(?:RECT|POLYGON)\s+(\S+)", line))
+        if not layers:
+            raise BlockError(f"{path}: via {words[1]} names no layer")
+        vias[words[1]] = layers
+
+    placements = {}
+    for words in _statements(text, "COMPONENTS", path):
+        line = " ".join(words)
+        if len(words) < 3:
+            raise BlockError(f"{path}: cannot read component '{line}'")
+        placed = re.search(r"\+\s*(?:PLACED|FIXED|COVER)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*(\w+)", line)
+        placements[words[1]] = Placement(words[2], int(placed.group(1)), int(placed.group(2)), placed.group(3)) \
+            if placed else None
+
+    # via stacks of each special net, by the points where the vias sit
+    # Parentheses that hold no number (the net's connections) are no points.
+    stacks = {}
+    for words in _statements(text, "SPECIALNETS", path):
+        points = stacks.setdefault(words[1], defaultdict(set))
+        point, index = None, 2
+        while index < len(words):
+            if words[index] != "(":
+                index += 1
+                continue
+            close = words.index(")", index) if ")" in words[index:] else None
+            if close is None or "(" in words[index + 1:close]:
+                raise BlockError(f"{path}: unclosed point in net {words[1]}")
+            values = words[index + 1:close]
+            try:
+                point = tuple(point[axis] if value == "*" else int(value) for axis, value in enumerate(values[:2]))
+            except (ValueError, TypeError):
+                point = None
+            index = close + 1
+            if point and index < len(words) and words[index] in vias:
+                points[point] |= vias[words[index]]
+    return int(units.group(1)), placements, stacks
+
+
+def stack_faults(def_path, cells, grid, table, folder=records.CELLS_DIR):
+    """(stacks found, faults): every stripe instance of cells needs a full via stack of its net on its rails."""
+    units, placements, stacks = read_def(def_path)
+    rows = {record.name: record for record in records.load_all(folder)}
+    height = 2 * table["row_height"]
+    found, faults = [], []
+    for name, cell, net in stripe_instances(cells):
+        placement = placements.get(name)
+        if name not in placements:
+            faults.append(f"{name}: not in {def_path}")
+            continue
+        if placement is None:
+            faults.append(f"{name}: not placed")
+            continue
+        if placement.cell != cell:
+            faults.append(f"{name}: an instance of {placement.cell}, not of {cell}")
+            continue
+        if placement.orient in ROTATED:
+            faults.append(f"{name}: placed rotated ({placement.orient})")
+            continue
+        left = placement.x
+        right = left + round(rows[cell].sites * table["site_width"] * units)
+        bottom = placement.y / units
+
+        for position, rail_net, offset in template.rails(table):
+            if rail_net != net:
+                continue
+            y = round((bottom + (offset if placement.orient in ("N", "FN") else height - offset)) * units)
+            over = {supply: sorted(x for (x, at), layers in stacks.get(supply, {}).items()
+                                   if at == y and left < x < right and set(grid.cut_layers) <= layers)
+                    for supply in SUPPLY_NETS}
+            where = f"its {position} rail at y = {y / units:g} between x = {left / units:g} and {right / units:g}"
+            if over[net]:
+                found.append(f"{name}: {net} stack on {where}, at x = {over[net][0] / units:g}")
+                continue
+            others = [supply for supply in SUPPLY_NETS if supply != net and over[supply]]
+            faults.append(f"{name}: no {net} via stack ({', '.join(grid.cut_layers)}) on {where}"
+                          + "".join(f", where a {other} stack lies" for other in others))
+    return found, faults
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -454,17 +650,40 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--top")
     parser.add_argument("--cells", type=Path, default=records.CELLS_DIR)
+    parser.add_argument("--gds", type=Path, default=GDS, help="layouts that tell which cells carry Metal2")
+    parser.add_argument("--stripes", type=Path, metavar="OUT",
+                        help="write the netlist with the stripe instances to OUT and check that")
+    parser.add_argument("--def", dest="def_path", type=Path,
+                        help="confirm the via stacks over the stripe instances in this routed DEF")
     args = parser.parse_args(argv)
     try:
-        name, instances, nets, faults = check(args.netlist, args.top, args.cells)
-    except (BlockError, kit.KitError, records.RecordError) as error:
+        netlist = args.netlist
+        if args.stripes or args.def_path:
+            cells = metal2_cells(records.names(args.cells), args.gds)
+        if args.stripes:
+            write_stripe_netlist(args.netlist, args.stripes, cells, args.top, args.cells)
+            netlist = args.stripes
+            if cells:
+                names = ", ".join(name for name, _, _ in stripe_instances(cells))
+                print(f"block: Metal2 in {', '.join(cells)}, stripe instances {names} added")
+            else:
+                print("block: no cell carries Metal2, so no stripe instance is added")
+        name, instances, nets, faults = check(netlist, args.top, args.cells)
+        found = []
+        if args.def_path:
+            stacks, stack_problems = stack_faults(args.def_path, cells, template.stack(), template.load(), args.cells)
+            found += stacks if cells else [f"{args.def_path}: no cell carries Metal2, so no stripe instance is checked"]
+            faults += stack_problems
+    except (BlockError, kit.KitError, records.RecordError, template.TemplateError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 1
+    for line in found:
+        print(f"block: {line}")
     for fault in faults:
         print(f"block: {fault}")
     if faults:
         return 1
-    print(f"block: {args.netlist}: {name}, {instances} instances, {nets} nets: no faults")
+    print(f"block: {netlist}: {name}, {instances} instances, {nets} nets: no faults")
     return 0
 
 

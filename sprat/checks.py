@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# checks.py: pin grid and inner-net label checks
+# checks.py: pin grid, label and rail band checks
 # ------------------------------------------------------------------------------
 import argparse
 import re
@@ -9,8 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sprat import cdl
-from sprat.build import BUILD
+from sprat import cdl, template
+from sprat.build import BUILD, CELLS
 from sprat.devices import MODELS
 from sprat.gds import read_cell
 from sprat.layout import LAYERS
@@ -279,6 +279,52 @@ def label_faults(cdl_path, gds_path, cell_name):
 
 
 # ------------------------------------------------------------------------------
+# Metal2 out of the rail bands
+# ------------------------------------------------------------------------------
+
+def band_table(path=template.TABLE):
+    """(band half-height, rails) from the template table."""
+    try:
+        table = template.load(path)
+    except template.TemplateError as error:
+        raise CheckError(str(error)) from None
+    missing = [name for name in ("metal2_rail_band", "row_height", "vss_rail_y", "vdd_rail_y") if name not in table]
+    if missing:
+        raise CheckError(f"{path}: no row {', '.join(missing)}")
+    if table["metal2_rail_band"] <= 0:
+        raise CheckError(f"{path}: metal2_rail_band is {table['metal2_rail_band']:g}, not a positive height")
+    return table["metal2_rail_band"], [(f"{position} {net}", y) for position, net, y in template.rails(table)]
+
+
+def rail_band_faults(gds_path, cell_name, band, rail_list):
+    """Metal2 shapes of the cell that reach into the open band around a rail, at any x."""
+    layout, cell = read_cell(gds_path, cell_name, CheckError)
+    index = layout.find_layer(*LAYERS["metal2"])
+    if index is None:
+        return []
+    metal2 = db.Region(cell.begin_shapes_rec(index))
+    metal2.merge()
+    reach = metal2.bbox()
+    half = round(band / layout.dbu)
+
+    def um(value):
+        return f"{value * layout.dbu:g}"
+
+    faults = []
+    for name, y in rail_list:
+        centre = round(y / layout.dbu)
+        strip = db.Region(db.Box(reach.left, centre - half, reach.right, centre + half))
+        for polygon in metal2.each():
+            shape = polygon.bbox()
+            for piece in (db.Region(polygon) & strip).each():
+                inside = piece.bbox()
+                faults.append(f"{cell_name}: Metal2 ({um(shape.left)}, {um(shape.bottom)}) to "
+                              f"({um(shape.right)}, {um(shape.top)}) reaches into the band of the {name} rail "
+                              f"(y = {y - band:g} to {y + band:g}) over x = {um(inside.left)} to {um(inside.right)}")
+    return faults
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -288,7 +334,13 @@ def main(argv=None):
     labels = commands.add_parser("labels", help="every label on the schematic net of its name")
     labels.add_argument("cells", nargs="+")
     labels.add_argument("--build", type=Path, default=BUILD)
+    band = commands.add_parser("rail-band", help="no Metal2 in the band around each rail")
+    band.add_argument("cells", nargs="*", default=CELLS)
+    band.add_argument("--build", type=Path, default=BUILD)
+    band.add_argument("--template", type=Path, default=template.TABLE)
     args = parser.parse_args(argv)
+    if args.check == "rail-band":
+        return rail_band_main(args)
 
     failed = False
     for cell in args.cells:
@@ -302,6 +354,32 @@ def main(argv=None):
             print(fault)
         if not faults:
             print(f"{cell}: labels on their nets")
+        failed = failed or bool(faults)
+    return 1 if failed else 0
+
+
+def rail_band_main(args):
+    try:
+        band, rail_list = band_table(args.template)
+    except CheckError as error:
+        print(f"checks: {error}", file=sys.stderr)
+        return 1
+    if not args.cells:
+        print("checks: no cell to check", file=sys.stderr)
+        return 1
+
+    failed = False
+    for cell in args.cells:
+        try:
+            faults = rail_band_faults(args.build / "gds" / f"{cell}.gds", cell, band, rail_list)
+        except CheckError as error:
+            print(f"checks: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for fault in faults:
+            print(fault)
+        if not faults:
+            print(f"{cell}: no Metal2 within {band:g} um of a rail")
         failed = failed or bool(faults)
     return 1 if failed else 0
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# kit.py: paths into the process kit
+# kit.py: paths into the process kit and its flow platform
 # ------------------------------------------------------------------------------
 import os
 from pathlib import Path
@@ -46,6 +46,32 @@ def stdcell_gds(kit=KIT):
 
 def magicrc(kit=KIT):
     return kit_file("libs.tech/magic/ihp-sg13g2.magicrc", kit)
+
+
+# platform of the flow scripts
+def flow_home():
+    root = os.environ.get("FLOW_HOME")
+    if not root:
+        raise KitError("FLOW_HOME is not set")
+    return Path(root)
+
+
+def platform_dir(kit=KIT):
+    path = flow_home() / "platforms" / kit
+    if not path.is_dir():
+        raise KitError(f"platform '{kit}' not found under {flow_home() / 'platforms'}")
+    return path
+
+
+def platform_file(relative, kit=KIT):
+    path = platform_dir(kit) / relative
+    if not path.is_file():
+        raise KitError(f"platform file missing: {path}")
+    return path
+
+
+def pdn_tcl(kit=KIT):
+    return platform_file("pdn.tcl", kit)
 
 
 # Liberty file of the kit's stdcells at a process, supply and temperature

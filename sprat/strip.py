@@ -92,13 +92,16 @@ class Placer:
         self.ports, self.devices = cdl.read(cdl_path, cell.name)
         self.placed = {}
 
-    def _finger(self, item):
+    def _device(self, item):
         name, _, count = item.partition("/")
         if name not in self.devices:
             raise StripError(f"{self.cell.name}: no device {name} in the schematic")
-        fingers = int(count) if count else 1
-        self.placed.setdefault(name, []).append(fingers)
-        return self.devices[name], fingers
+        return self.devices[name], int(count) if count else 1
+
+    def _finger(self, item):
+        device, fingers = self._device(item)
+        self.placed.setdefault(device.name, []).append(fingers)
+        return device, fingers
 
     def strip(self, band, x0, items):
         """items alternate node and device: ["VSS", "MN0", "A_N", ...].
@@ -108,6 +111,30 @@ class Placer:
         wider to leave room for wiring between its gates. A device "MP0/2"
         is one of two equal fingers.
         """
+        kind, edge, direction = BANDS.get(band, (None, None, None))
+        nodes, gates = self.plan(band, x0, items)
+        for item in items[1::2]:
+            self._finger(item)
+        self._draw(kind, edge, direction, nodes, gates)
+        placed = Strip(band, nodes, gates)
+        self.cell.strips.append(placed)
+        return placed
+
+    def offset(self, band, items, device):
+        """x of a device's gate in a strip that starts at 0, without drawing it."""
+        nodes, gates = self.plan(band, 0.0, items)
+        for gate in gates:
+            if gate.device == device:
+                return gate.x
+        raise StripError(f"{self.cell.name}: no device {device} in {items}")
+
+    def extent(self, band, items):
+        """Width of a strip, from its left Activ edge to its right one."""
+        nodes, gates = self.plan(band, 0.0, items)
+        return Strip(band, nodes, gates).right
+
+    def plan(self, band, x0, items):
+        """Nodes and gates of a strip, placed but not drawn."""
         if band not in BANDS:
             raise StripError(f"unknown band {band}")
         kind, edge, direction = BANDS[band]
@@ -119,7 +146,7 @@ class Placer:
             net, _, extra = item.partition("@")
             nets.append(net)
             extras.append(float(extra) if extra else 0.0)
-        fingers = [self._finger(item) for item in items[1::2]]
+        fingers = [self._device(item) for item in items[1::2]]
         widths = []
         for index, (device, count) in enumerate(fingers):
             left, right = nets[index].lstrip("~"), nets[index + 1].lstrip("~")
@@ -152,11 +179,7 @@ class Placer:
             gates.append(Gate(fingers[index][0].name, x, width, 0, 0))
             x += self._reach(after, width)
             after.x = x
-
-        self._draw(kind, edge, direction, nodes, gates)
-        placed = Strip(band, nodes, gates)
-        self.cell.strips.append(placed)
-        return placed
+        return nodes, gates
 
     @staticmethod
     def _reach(node, width):

@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------------------
-# test_block.py: driver and pass-through checks of the block netlist
+# test_block.py: netlist, stripe instance and via stack checks of the block
 # ------------------------------------------------------------------------------
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from sprat import block
+from sprat import block, records, template
 
 ROOT   = Path(__file__).resolve().parents[1]
 CELLS  = ROOT / "cells"
@@ -137,3 +138,170 @@ def test_missing_netlist_fails(tmp_path, capsys):
         block.block_faults(tmp_path / "none.v", folder=CELLS)
     assert block.main([str(tmp_path / "none.v"), "--cells", str(CELLS)]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Stripe instances (design review DR-16)
+# ------------------------------------------------------------------------------
+
+HYBRID   = "sprat_fa_hyb_1"
+GOOD_V   = ROOT / "tests" / "cases" / "block" / "good.v"
+STACKS   = (ROOT / "tests" / "cases" / "block" / "stacks.def").read_text()
+CUTS     = "(Via1, Via2, Via3, Via4, TopVia1)"
+VSS_CELL = "stripe_vss_sprat_fa_hyb_1"
+VDD_CELL = "stripe_vdd_sprat_fa_hyb_1"
+
+
+def layouts(folder, carrying):
+    """folder holding a layout of every row cell, with one Metal2 wire in those of carrying."""
+    for name in records.names(CELLS):
+        layout = db.Layout()
+        cell = layout.create_cell(name)
+        cell.shapes(layout.layer(8, 0)).insert(db.Box(0, -220, 480, 220))
+        if name in carrying:
+            cell.shapes(layout.layer(10, 0)).insert(db.Box(100, 1000, 300, 2000))
+        layout.write(str(folder / f"{name}.gds"))
+    return folder
+
+
+def test_cells_with_metal2_are_found_from_their_layouts(tmp_path):
+    names = records.names(CELLS)
+    assert block.metal2_cells(names, layouts(tmp_path, {"sprat_ha_1", HYBRID})) == [HYBRID, "sprat_ha_1"]
+    assert block.metal2_cells(names, layouts(tmp_path, set())) == []
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(block.BlockError, match="cannot read"):
+        block.metal2_cells(["sprat_ha_1"], tmp_path)
+
+
+def test_stripe_netlist_passes_the_block_check(tmp_path):
+    out = tmp_path / "in.v"
+    block.write_stripe_netlist(GOOD_V, out, [HYBRID], folder=CELLS)
+    text = out.read_text()
+    assert f"  {HYBRID} {VSS_CELL} (.A(x), .B(y), .CI(x), .S(), .CO());\n" in text
+    assert f"  {HYBRID} {VDD_CELL} (.A(y), .B(x), .CI(y), .S(), .CO());\n" in text
+    _, instances, _, faults = block.check(out, folder=CELLS)
+    assert (instances, faults) == (12, [])
+
+
+def test_no_metal2_cell_adds_no_instance(tmp_path):
+    out = tmp_path / "in.v"
+    block.write_stripe_netlist(GOOD_V, out, [], folder=CELLS)
+    assert out.read_text().split("\n", 1)[1] == GOOD
+
+
+def test_stripe_instances_without_a_flip_flop_fail(tmp_path):
+    path = tmp_path / "block.v"
+    path.write_text("".join(line for line in GOOD.splitlines(keepends=True) if "sg13g2_dfrbpq_1" not in line))
+    with pytest.raises(block.BlockError, match="no flip-flop output"):
+        block.write_stripe_netlist(path, tmp_path / "in.v", [HYBRID], folder=CELLS)
+
+
+def test_command_line_adds_the_stripe_instances(tmp_path, capsys):
+    out = tmp_path / "in.v"
+    gds = layouts(tmp_path, {HYBRID})
+    assert block.main([str(GOOD_V), "--cells", str(CELLS), "--gds", str(gds), "--stripes", str(out)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == f"block: Metal2 in {HYBRID}, stripe instances {VSS_CELL}, {VDD_CELL} added"
+    assert lines[1].endswith("good, 12 instances, 19 nets: no faults")
+
+
+def test_command_line_without_metal2_says_so(tmp_path, capsys):
+    gds = layouts(tmp_path, set())
+    assert block.main([str(GOOD_V), "--cells", str(CELLS), "--gds", str(gds), "--stripes", str(tmp_path / "in.v")]) == 0
+    assert capsys.readouterr().out.splitlines()[0] == "block: no cell carries Metal2, so no stripe instance is added"
+
+
+# ------------------------------------------------------------------------------
+# Via stacks over the stripe instances
+# ------------------------------------------------------------------------------
+
+def stacks_of(tmp_path, *changes):
+    text = STACKS
+    for old, new in changes:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / "block.def"
+    path.write_text(text)
+    return block.stack_faults(path, [HYBRID], template.stack(), template.load(), CELLS)
+
+
+def test_stacks_over_the_stripe_instances_pass(tmp_path):
+    found, faults = stacks_of(tmp_path)
+    assert faults == []
+    assert found == [
+        f"{VSS_CELL}: VSS stack on its bottom rail at y = 18.9 between x = 27.84 and 34.08, at x = 30.88",
+        f"{VSS_CELL}: VSS stack on its top rail at y = 26.46 between x = 27.84 and 34.08, at x = 30.88",
+        f"{VDD_CELL}: VDD stack on its middle rail at y = 22.68 between x = 65.76 and 72, at x = 68.68"]
+
+
+def test_stacks_of_the_wrong_net_fail(tmp_path):
+    found, faults = stacks_of(tmp_path, ("- VDD (", "- GND ("), ("- VSS (", "- VDD ("), ("- GND (", "- VSS ("))
+    assert found == []
+    assert faults == [
+        f"{VSS_CELL}: no VSS via stack {CUTS} on its bottom rail at y = 18.9 between x = 27.84 and 34.08, "
+        "where a VDD stack lies",
+        f"{VSS_CELL}: no VSS via stack {CUTS} on its top rail at y = 26.46 between x = 27.84 and 34.08, "
+        "where a VDD stack lies",
+        f"{VDD_CELL}: no VDD via stack {CUTS} on its middle rail at y = 22.68 between x = 65.76 and 72, "
+        "where a VSS stack lies"]
+
+
+def test_stack_missing_a_cut_fails(tmp_path):
+    _, faults = stacks_of(tmp_path, ("NEW Metal3 0 + SHAPE STRIPE ( 68680 22680 ) via3_4_2200_440_1_5_410_410", ""))
+    assert faults == [f"{VDD_CELL}: no VDD via stack {CUTS} on its middle rail at y = 22.68 between x = 65.76 and 72"]
+
+
+@pytest.mark.parametrize("left, passes", [(24640, False), (24645, True), (30875, True), (30880, False)])
+def test_stack_at_the_instance_edge(tmp_path, left, passes):
+    # the VSS stacks sit at x = 30.88 um and the hybrid adder is 6.24 um wide
+    found, faults = stacks_of(tmp_path, ("FIXED ( 27840 18900 )", f"FIXED ( {left} 18900 )"))
+    assert len(found) == (3 if passes else 1)
+    assert len(faults) == (0 if passes else 2)
+
+
+def test_instance_off_its_rails_fails(tmp_path):
+    _, faults = stacks_of(tmp_path, ("FIXED ( 27840 18900 )", "FIXED ( 27840 26460 )"))
+    assert faults == [f"{VSS_CELL}: no VSS via stack {CUTS} on its top rail at y = 34.02 between x = 27.84 and 34.08"]
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    (f"    - {VDD_CELL} sprat_fa_hyb_1 + FIXED ( 65760 18900 ) N ;\n", "", f"{VDD_CELL}: not in "),
+    (f"{VDD_CELL} sprat_fa_hyb_1 + FIXED ( 65760 18900 ) N", f"{VDD_CELL} sprat_fa_hyb_1", f"{VDD_CELL}: not placed"),
+    (f"{VDD_CELL} sprat_fa_hyb_1", f"{VDD_CELL} sprat_fa_mirror_1",
+     f"{VDD_CELL}: an instance of sprat_fa_mirror_1, not of {HYBRID}"),
+    ("( 65760 18900 ) N", "( 65760 18900 ) E", f"{VDD_CELL}: placed rotated (E)"),
+])
+def test_stripe_instance_missing_or_misplaced_fails(tmp_path, old, new, fault):
+    _, faults = stacks_of(tmp_path, (old, new))
+    assert len(faults) == 1 and faults[0].startswith(fault)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("UNITS DISTANCE MICRONS 1000 ;", "", "no UNITS DISTANCE MICRONS"),
+    ("COMPONENTS 4 ;", "COMPONENT 4 ;", "no COMPONENTS section"),
+    ("END SPECIALNETS", "", "no SPECIALNETS section"),
+    ("    - FILLER_0_0 sg13g2_fill_8", "    FILLER_0_0 sg13g2_fill_8", "cannot read 'FILLER_0_0"),
+    ("( 68680 22680 ) via5_6_2200_440_1_2_840_840", "( 68680 22680 via5_6_2200_440_1_2_840_840",
+     "unclosed point in net VDD"),
+])
+def test_garbled_def_fails(tmp_path, old, new, problem):
+    with pytest.raises(block.BlockError, match=problem):
+        stacks_of(tmp_path, (old, new))
+
+
+def test_missing_def_fails(tmp_path, capsys):
+    with pytest.raises(block.BlockError, match="cannot read"):
+        block.stack_faults(tmp_path / "none.def", [HYBRID], template.stack(), template.load(), CELLS)
+    gds = layouts(tmp_path, {HYBRID})
+    assert block.main([str(GOOD_V), "--cells", str(CELLS), "--gds", str(gds), "--def", str(tmp_path / "none.def")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_command_line_confirms_the_stacks(tmp_path, capsys):
+    gds = layouts(tmp_path, {HYBRID})
+    path = ROOT / "tests" / "cases" / "block" / "stacks.def"
+    assert block.main([str(GOOD_V), "--cells", str(CELLS), "--gds", str(gds), "--def", str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 4 and lines[2].startswith(f"block: {VDD_CELL}: VDD stack on its middle rail")

@@ -25,8 +25,9 @@ The library is built and tested with two commands.
 committed copies in `lef/`, `lib/` and `verilog/`, which sign-off compares
 with the built ones. `make datasheets` runs the pass-through bench and writes
 the generated sections of the datasheets from the committed Liberty.
-`make template` regenerates `tech/template.csv` from the kit. `make review`
-runs the review benches in `benches/review`. `make study` runs the adder
+`make template` regenerates `tech/template.csv` from the kit and the
+platform's power grid. `make review` runs the review benches in
+`benches/review`. `make study` runs the adder
 study at tt and `make study CORNER=ss` at the slow corner; CI runs the study
 only as sign-off's bench. `make sizing` runs the search that sized the adders
 (it takes about 40 minutes on 8 cores and is not part of CI), and `make deck`
@@ -132,7 +133,7 @@ The tools below are used where the machine has them.
 | ngspice 45 | characterisation, review benches, the pass-through bench, and sign-off's simulations |
 | netgen | LVS inside sign-off |
 | Yosys 0.69 | the kit composite adder of the study, in a unit test |
-| OpenROAD (with the flow scripts' ihp-sg13g2 power grid in `$FLOW_HOME`) | the routed block in `block/` |
+| OpenROAD (with the flow scripts' ihp-sg13g2 power grid in `$FLOW_HOME`) | the routed block in `block/`, and the power grid from which the template table takes its Metal2 band |
 | Icarus Verilog | compiles the generated Verilog models in a unit test |
 | Python 3.11 with pytest | build scripts and unit tests |
 
@@ -157,3 +158,10 @@ diffusion, so two devices cannot share an uncontacted series node or a
 narrow contacted one. The label check (`python -m sprat.checks labels`)
 extracts each layout with KLayout, compares it with the schematic and ties
 every text label to the schematic net of its name.
+
+The rail band check (`python -m sprat.checks rail-band`), which `make` runs
+after the layouts, fails every Metal2 shape of a cell that reaches into the
+open band around one of its three rails, at any x. The band's half-height is
+the row `metal2_rail_band` of the template table (0.355 um), the half-height
+of the Metal2 that the power grid's via stack lands on a rail plus the Metal2
+spacing, because the grid drops that stack wherever a stripe crosses a rail.

@@ -18,8 +18,11 @@ it. Nothing routed is committed.
 |------|---------|
 | `sprat_block.v` | gate-level Verilog, written by hand |
 | `sprat_block.sdc` | one 100 MHz clock on `clk`, 2 ns input and output delays |
-| `sprat_block.tcl` | OpenROAD: floorplan, tracks, pins, power grid, placement, fill, routing, antenna check |
+| `sprat_block.tcl` | OpenROAD: floorplan, tracks, pins, power grid, stripe instances, placement, fill, routing, antenna check |
 | `stream.py` | KLayout: the block's GDS from the routed DEF and the cell GDS files |
+
+OpenROAD reads `build/block/sprat_block_in.v`, which is the hand-written
+netlist with the stripe instances of section 3 added.
 
 The floorplan uses `initialize_floorplan -site CoreSite -additional_sites
 sprat_site`, so the double-height sprat cells share the kit's rows. The tracks
@@ -40,8 +43,8 @@ The block check, `python -m sprat.block NETLIST`, holds this. It reads the
 netlist and the cell records, and fails when a row cell is not instantiated,
 when a pass-through input is driven by a pass-through output, by a constant
 or by nothing, when a net has two drivers, and on a netlist that it cannot
-read. `make block` runs it on the hand-written netlist before placement and on
-the routed netlist after. The block's input ports count as restoring, because
+read. `make block` runs it on the netlist with the stripe instances before
+placement and on the routed netlist after. The block's input ports count as restoring, because
 its surroundings drive them from flip-flops.
 
 The block's timing is not signed off by Liberty alone. The sprat Liberty
@@ -49,7 +52,43 @@ files hold functions and areas only, and a pass-through stage is slower
 behind a real driver than its Liberty delay says (review case DR-9), so the
 SDC is read but no timing figure of this block is claimed.
 
-## 3. Results
+## 3. Stripe instances
+
+The platform's power grid is built before placement, and it drops a via
+stack from Via1 up to TopMetal1 onto every Metal1 follow-pin rail wherever a
+TopMetal1 stripe of the rail's net crosses it, whatever cell sits there. The
+stack lands 1.84 um by 0.29 um of Metal2 on the rail, so a cell's own Metal2
+near a rail is shorted to the supply or breaks M2.b. Every cell is therefore
+held to a clear band around its three rails by the rail band check
+(`python -m sprat.checks rail-band`), which `make` runs after the layouts,
+and the block places each cell that carries Metal2 under both kinds of
+stripe, so that the DRC and LVS of the routed block see the stacks on its
+rails.
+
+The grid of this floorplan has the TopMetal1 stripes below.
+
+| Net | Centre x (um) | Width (um) | Stacks land on |
+|-----|---------------|------------|----------------|
+| VSS | 30.88 | 2.2 | the bottom and top rails of a sprat cell |
+| VDD | 68.68 | 2.2 | the middle rail of a sprat cell |
+
+The cells that carry Metal2 are found from the built layouts: every row cell
+whose `build/gds/CELL.gds` holds a Metal2 (10/0) shape. The steps are given
+in the table below.
+
+| Step | Command | Result |
+|------|---------|--------|
+| add | `python -m sprat.block block/sprat_block.v --stripes build/block/sprat_block_in.v` | `stripe_vss_CELL` and `stripe_vdd_CELL` for each such cell, with their inputs on flip-flop outputs in netlist order and their outputs open, then the block check of the whole netlist |
+| place | `sprat_block.tcl`, after `pdngen` | each instance centred on a vertical stripe of its net on the site grid, from the bottom row of the core up, in R0, and fixed before global placement |
+| confirm | `python -m sprat.block build/block/sprat_block.v --def build/block/sprat_block.def` | a via stack of the instance's net (Via1, Via2, Via3, Via4 and TopVia1 at one point) on each of its rails of that net, with its centre inside the instance |
+
+The inputs come from flip-flops, so the stripe instances keep the
+pass-through rules of section 2. A confirmation fails when an instance is
+missing, unplaced, rotated or of another cell, or when the stack on one of
+its rails is missing, incomplete or of the other net. When no cell carries
+Metal2, no instance is added and both commands say so.
+
+## 4. Results
 
 The figures below are from `make block` at commit 71323ea.
 

@@ -458,6 +458,18 @@ The batches are listed below.
      - carry stage b, h, i, j or k, sum stage a, b, h or i, output
        inverters e, f or g (60 candidates, on the wiring of the floorplan
        drawn at mirror28-bae)
+   * - 2
+     - sprat_fa_hyb_1
+     - circuit hyb22 on the second floorplan (section 3.3): input inverters
+       a, c or d, XNOR a or c, H_N inverter a, c or d, sum mux a or c, carry
+       mux a or c, S inverter e (72 candidates, on the wiring of that
+       floorplan drawn at hyb22-ae)
+
+A hybrid candidate ``hyb22-UVWXYZ`` has its input inverters at level U, the
+XNOR's transmission gates at V, the H_N inverter at W, the sum mux at X, the
+carry mux at Y and the S inverter at Z. The transmission gates of the second
+floorplan take at most 0.30 um, and its inverters beside them at most 0.42 um
+of PMOS, so the batch keeps to those widths.
 
 3. Chosen designs
 =================

@@ -78,7 +78,7 @@ def node_region(run, index):
     node = run.nodes[index]
     region = db.Region()
     if node.contacted:
-        half = CONT / 2 + strip.CONT_ACTIV + node.extra / 2
+        half = CONT / 2 + strip.CONT_ACTIV
         region.insert(db.Box(_nm(node.x - half), 0, _nm(node.x + half), _nm(node.height)))
     if index > 0:
         gate = run.gates[index - 1]
@@ -265,11 +265,16 @@ def extract(cell, schematic, folder):
     """signoff extract of the recipe drawn with the schematic given, in a folder of its own."""
     if shutil.which("signoff") is None:
         raise ModelError("signoff not found on PATH, so no candidate can be extracted")
+    # read before the folder is emptied, since the schematic may lie in it
+    try:
+        text = Path(schematic).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {schematic}: {error.strerror}") from None
     folder = Path(folder).resolve()
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copyfile(schematic, folder / f"{cell}.cdl")
+    (folder / f"{cell}.cdl").write_text(text)
     draw(cell, folder / f"{cell}.cdl").write(folder / f"{cell}.gds")
     relative = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     config = folder / "extract.toml"

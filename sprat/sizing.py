@@ -388,9 +388,24 @@ def mirror_batch(batch, carries, sums, outs):
             for carry in carries for total in sums for out in outs]
 
 
+def hybrid_batch(batch, invs, xnors, hs, sums, carries, outs):
+    found = []
+    for inv in invs:
+        for xnor_level in xnors:
+            for h in hs:
+                for total in sums:
+                    for carry in carries:
+                        for out in outs:
+                            levels = (inv, xnor_level, h, total, carry, out)
+                            sizes = tuple(zip(HYBRID_GROUPS + ("out",), (LEVELS[level] for level in levels)))
+                            found.append(Candidate("hyb22-" + "".join(levels), "hyb22", sizes, batch))
+    return found
+
+
 def layout_candidates():
     """The layout-model search of the full adders, batch by batch as written in the study report."""
-    return mirror_batch(1, "bhijk", "abhi", "efg")
+    return (mirror_batch(1, "bhijk", "abhi", "efg")
+            + hybrid_batch(2, "acd", "ac", "acd", "ac", "ac", "e"))
 
 
 def by_batch(numbers):

@@ -206,11 +206,13 @@ class Placer:
             gate.y0, gate.y1 = span(edge - direction * ENDCAP, gate.w + 2 * ENDCAP)
             cell.poly(gate.x - GATE / 2, gate.y0, gate.x + GATE / 2, gate.y1)
 
+        # a widened node keeps its full height only around its contacts, and
+        # the width of the gate beside it elsewhere
         for node in nodes:
             if not node.contacted:
                 continue
             y0, y1 = span(edge, node.height)
-            half = CONT / 2 + CONT_ACTIV + node.extra / 2
+            half = CONT / 2 + CONT_ACTIV
             cell.box("activ", node.x - half, y0, node.x + half, y1)
             count = max(1, int((node.height - 2 * CONT_ACTIV + (CONT_PITCH - CONT)) / CONT_PITCH + 1e-9))
             first = edge + direction * (CONT_ACTIV + CONT / 2)

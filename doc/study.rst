@@ -464,6 +464,12 @@ The batches are listed below.
        a, c or d, XNOR a or c, H_N inverter a, c or d, sum mux a or c, carry
        mux a or c, S inverter e (72 candidates, on the wiring of that
        floorplan drawn at hyb22-ae)
+   * - 3
+     - sprat_fa_hyb_1
+     - batch 2 had no candidate within the kit composite's delay, so this
+       batch tries the larger S inverter f with input inverters c or d, XNOR
+       a or c, H_N inverter a or d, sum mux a or c and carry mux a or c (32
+       candidates, same wiring)
 
 A hybrid candidate ``hyb22-UVWXYZ`` has its input inverters at level U, the
 XNOR's transmission gates at V, the H_N inverter at W, the sum mux at X, the

@@ -405,7 +405,8 @@ def hybrid_batch(batch, invs, xnors, hs, sums, carries, outs):
 def layout_candidates():
     """The layout-model search of the full adders, batch by batch as written in the study report."""
     return (mirror_batch(1, "bhijk", "abhi", "efg")
-            + hybrid_batch(2, "acd", "ac", "acd", "ac", "ac", "e"))
+            + hybrid_batch(2, "acd", "ac", "acd", "ac", "ac", "e")
+            + hybrid_batch(3, "cd", "ac", "ad", "ac", "ac", "f"))
 
 
 def by_batch(numbers):
@@ -582,7 +583,8 @@ def main(argv=None):
         if results_path(args.mode, args.corner).is_file():
             saved = load_results(args.mode, args.corner)
         saved["results"].update(results)
-        ran = [candidate for candidate in everything if candidate.name in saved["results"]]
+        ran = [candidate for candidate in everything
+               if candidate.name in saved["results"] or candidate in candidate_list]
         chosen = choose(saved["results"], ran)
     except (study.StudyError, kit.KitError, model.ModelError, KeyError) as error:
         print(f"sizing: {error.args[0]}", file=sys.stderr)

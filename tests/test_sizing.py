@@ -81,9 +81,26 @@ def test_failed_run_is_never_chosen():
     assert sizing.choose(results, PAIR)["sprat_fa_hyb_1"] == "hyb24-x"
 
 
-def test_none_fitting_is_none():
+def test_none_fitting_takes_the_fastest_below_the_kit_energy():
     results = dict(BARS, **{"hyb24-x": figures(1500, 290, 270), "hyb24-y": figures(1400, 300, 270)})
+    assert sizing.choose(results, PAIR)["sprat_fa_hyb_1"] == "hyb24-x"
+    assert sizing.choose(results, PAIR[::-1])["sprat_fa_hyb_1"] == "hyb24-x"
+    results = dict(BARS, **{"hyb24-x": figures(1500, 300, 270), "hyb24-y": figures(1400, 290, 270)})
+    assert sizing.choose(results, PAIR)["sprat_fa_hyb_1"] == "hyb24-y"
+    assert sizing.choose(results, PAIR[::-1])["sprat_fa_hyb_1"] == "hyb24-y"
+
+
+def test_fastest_above_the_kit_energy_is_never_taken():
+    results = dict(BARS, **{"hyb24-x": figures(3100, 285, 270), "hyb24-y": figures(2900, 300, 270)})
+    assert sizing.choose(results, PAIR)["sprat_fa_hyb_1"] == "hyb24-y"
+    results = dict(BARS, **{"hyb24-x": figures(3100, 285, 270), "hyb24-y": figures(3000, 300, 270)})
     assert sizing.choose(results, PAIR)["sprat_fa_hyb_1"] is None
+
+
+def test_choice_uses_the_delay_figure_of_the_rows():
+    # S within the kit's, CO just past it: refused although worst over worst passes
+    results = dict(BARS, **{"hyb24-x": figures(1500, 270, 270), "hyb24-y": figures(1400, 260, 281.0)})
+    assert sizing.choose(results, PAIR)["sprat_fa_hyb_1"] == "hyb24-x"
 
 
 def test_missing_kit_bar_fails():
@@ -129,8 +146,8 @@ def test_pool_follows_the_affinity(monkeypatch, stub_runs, cores, asked, expecte
 def test_default_workers_are_the_cores(monkeypatch, tmp_path):
     asked = []
 
-    def run_candidates(candidate_list, corner, build, workers, ngspice):
-        asked.append((corner, workers))
+    def run_candidates(candidate_list, corner, build, workers, ngspice, mode):
+        asked.append((corner, workers, mode))
         return {}
 
     monkeypatch.setattr(spice, "workers", lambda: 3)
@@ -138,8 +155,28 @@ def test_default_workers_are_the_cores(monkeypatch, tmp_path):
     monkeypatch.setattr(study, "find_ngspice", lambda ngspice: ngspice)
     monkeypatch.setattr(study, "extract", lambda cells: None)
     monkeypatch.setattr(sizing, "run_candidates", run_candidates)
-    assert sizing.main(["--only", "hyb24-ae", "--corner", "ss"]) == 1
-    assert asked == [("ss", 3)]
+    assert sizing.main(["--mode", "schematic", "--only", "hyb24-ae", "--corner", "ss"]) == 1
+    assert sizing.main(["--only", "hyb22-aaaaae"]) == 1
+    assert asked == [("ss", 3, "schematic"), ("tt", 3, "layout")]
+
+
+def test_layout_batches_hold_only_drawable_full_adders():
+    for candidate in sizing.layout_candidates():
+        assert candidate.batch >= 1
+        assert candidate.target in ("sprat_fa_hyb_1", "sprat_fa_mirror_1")
+    hybrids = [candidate for candidate in sizing.layout_candidates() if candidate.circuit == "hyb22"]
+    for candidate in hybrids:
+        sizes = dict(candidate.sizes)
+        assert all(max(sizes[group]) <= 0.30 for group in ("xnor", "sum", "carry"))
+        assert all(sizes[group][1] <= 0.42 for group in ("inv", "h"))
+
+
+def test_batch_flag_names_a_layout_batch(capsys):
+    with pytest.raises(SystemExit, match="2"):
+        sizing.main(["--mode", "schematic", "--batch", "1"])
+    assert "--batch names a layout batch" in capsys.readouterr().err
+    assert sizing.main(["--batch", "99", "--report"]) == 1
+    assert "no candidate in batch 99" in capsys.readouterr().err
 
 
 def test_zero_workers_fail(capsys):

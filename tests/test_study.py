@@ -100,6 +100,53 @@ def test_worst_of_nothing_fails():
 
 
 # ------------------------------------------------------------------------------
+# Delay figure of the locked rows (DR-18)
+# ------------------------------------------------------------------------------
+
+KIT = {"S": 270.0, "CO": 259.0}
+
+
+@pytest.mark.parametrize("worst, expected", [
+    ({"S": 297.0, "CO": 200.0}, 1.1),
+    ({"CO": 200.0, "S": 297.0}, 1.1),
+    ({"S": 200.0, "CO": 284.9}, 284.9 / 259.0),
+    ({"CO": 284.9, "S": 200.0}, 284.9 / 259.0),
+])
+def test_delay_figure_takes_the_larger_ratio_in_both_orders(worst, expected):
+    assert study.delay_figure(worst, KIT) == pytest.approx(expected)
+    assert study.delay_figure(worst, dict(reversed(list(KIT.items())))) == pytest.approx(expected)
+
+
+def test_delay_figure_is_not_worst_over_worst():
+    # S and CO each within the kit's, worst over worst passes too; CO alone
+    # just past the kit's CO fails the row even though its worst is below the kit's S
+    assert study.delay_figure({"S": 262.0, "CO": 265.0}, KIT) == pytest.approx(265.0 / 259.0)
+    assert study.delay_figure({"S": 262.0, "CO": 265.0}, KIT) > 1.0
+
+
+def test_delay_figure_just_past_and_at_the_bar():
+    assert study.delay_figure({"S": 270.0, "CO": 259.0}, KIT) == pytest.approx(1.0)
+    assert study.delay_figure({"S": 270.01, "CO": 259.0}, KIT) > 1.0
+    assert study.delay_figure({"S": 270.0, "CO": 259.01}, KIT) > 1.0
+
+
+@pytest.mark.parametrize("worst, bar, message", [
+    ({"S": 200.0}, KIT, "do not match"),
+    ({"S": 200.0, "CO": 200.0, "X": 1.0}, KIT, "do not match"),
+    ({"S": 200.0, "CO": 200.0}, {}, "no bar"),
+    ({"S": 200.0, "CO": 200.0}, {"S": 0.0, "CO": 259.0}, "0.0 ps"),
+])
+def test_delay_figure_of_garbled_figures_fails(worst, bar, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.delay_figure(worst, bar)
+
+
+def test_adders_group_prints_both_delay_ratios():
+    names = [name for name, _, _ in study.GROUPS["adders"].delays]
+    assert names == ["hybrid_delay_ratio", "mirror_delay_ratio"]
+
+
+# ------------------------------------------------------------------------------
 # Planted waveforms
 # ------------------------------------------------------------------------------
 

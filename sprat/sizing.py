@@ -240,12 +240,13 @@ class Candidate:
     def label(self):
         return self.name.replace("-", "_")
 
-    def layout_netlist(self, folder):
-        """The candidate drawn by its cell's recipe, through the layout model."""
+    def layout_netlist(self, folder, added=()):
+        """The candidate drawn by its cell's recipe, through the layout model, with added capacitance to VSS."""
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{self.label}.cdl"
         path.write_text(self.cdl(self.target))
-        return model.annotated(self.target, path, model.load_wiring(self.target), name=self.label)
+        wiring = model.load_wiring(self.target) + [(net, "VSS", farad) for net, farad in added]
+        return model.annotated(self.target, path, wiring, name=self.label)
 
     def dut(self):
         if self.target == "sprat_ha_1":
@@ -266,7 +267,7 @@ def run_one(dut, corner, build, netlists, ngspice):
 
 
 def run_candidates(candidates, corner="tt", build=BUILD, workers=None, ngspice="ngspice",
-                   extracted_dir=None, mode="schematic"):
+                   extracted_dir=None, mode="schematic", added=()):
     """Runs the kit bars and every candidate, each in a deck of its own; returns {name: figures or error}.
 
     In schematic mode the kit cells are their schematics; in layout mode they
@@ -286,7 +287,7 @@ def run_candidates(candidates, corner="tt", build=BUILD, workers=None, ngspice="
         jobs.append((bar, dut, lambda parts=parts: parts + [inverter]))
     for candidate in candidates:
         if mode == "layout":
-            text = lambda candidate=candidate: [candidate.layout_netlist(build / "netlists"), inverter]
+            text = lambda candidate=candidate: [candidate.layout_netlist(build / "netlists", added), inverter]
         else:
             text = lambda candidate=candidate: [study.cdl_to_spice(candidate.cdl(candidate.label)), inverter]
         jobs.append((candidate.name, candidate.dut(), text))
@@ -545,6 +546,9 @@ def main(argv=None):
                         help="print the schematic of a candidate as the given cell, and stop")
     parser.add_argument("--report", action="store_true",
                         help="print the candidate table of the saved results as reStructuredText, and stop")
+    parser.add_argument("--add", action="append", metavar="NET=FF", default=[],
+                        help="layout mode: add this capacitance from NET to VSS in every candidate, "
+                             "and keep the figures apart from the search's")
     parser.add_argument("--workers", type=int, default=spice.workers(),
                         help="parallel runs, at most the cores this process may use")
     parser.add_argument("--ngspice", default=os.environ.get("SPRAT_NGSPICE", "ngspice"))
@@ -554,6 +558,15 @@ def main(argv=None):
         parser.error(f"--workers must be at least 1, not {args.workers}")
     if args.batch and args.mode != "layout":
         parser.error("--batch names a layout batch")
+    added = []
+    for item in args.add:
+        net, _, value = item.partition("=")
+        try:
+            added.append((net, float(value) * 1e-15))
+        except ValueError:
+            parser.error(f"--add takes NET=FF, not '{item}'")
+        if not net or args.mode != "layout":
+            parser.error(f"--add takes NET=FF in layout mode, not '{item}'")
 
     try:
         if args.cdl:
@@ -577,6 +590,15 @@ def main(argv=None):
             needed += sorted({part for candidate in candidate_list
                               for part in study.DUTS[KIT_BARS[candidate.target]].parts})
         study.extract(needed)
+        if added:
+            results = run_candidates(candidate_list, args.corner, BUILD / args.mode / "added", args.workers,
+                                     args.ngspice, mode=args.mode, added=added)
+            print(study.text_table(candidate_rows(results, candidate_list, {})))
+            tag = "-".join(f"{net}{farad * 1e15:g}" for net, farad in added)
+            out = results_path(args.mode, args.corner).with_name(f"added-{tag}.json")
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(json.dumps({"added": args.add, "results": results}, indent=1) + "\n")
+            return 1 if any("error" in figures for figures in results.values()) else 0
         results = run_candidates(candidate_list, args.corner, BUILD / args.mode, args.workers, args.ngspice,
                                  mode=args.mode)
         saved = {"results": {}}

@@ -464,8 +464,8 @@ def choose(results, candidate_list):
 
 # the search's choice at tt, committed as the cells' schematics
 CHOSEN = {
-    "sprat_fa_hyb_1":    "hyb22-ae",
-    "sprat_fa_mirror_1": "mirror28-bae",
+    "sprat_fa_hyb_1":    "hyb22-dcdace",
+    "sprat_fa_mirror_1": "mirror28-kie",
     "sprat_ha_1":        "ha16s-ff",
 }
 
@@ -515,6 +515,18 @@ def _row(name, cell, count, figures, bar, mark):
             f"{figures['glitches']['S']}, {figures['glitches']['CO']}", mark]
 
 
+def write_wiring(candidate, folder=BUILD / "wiring"):
+    """The wiring table of the candidate's cell, from the candidate drawn by the recipe and extracted."""
+    folder = Path(folder) / candidate.label
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = folder / f"{candidate.target}.cdl"
+    schematic.write_text(candidate.cdl(candidate.target))
+    text = model.extract(candidate.target, schematic, folder / "extracted")
+    path = model.wiring_path(candidate.target, model.ROOT / "cells")
+    path.write_text(model.wiring_text(candidate.name, model.extracted_wiring(text, candidate.name)))
+    return path
+
+
 def results_path(mode, corner):
     return BUILD / mode / corner / "results.json"
 
@@ -544,6 +556,8 @@ def main(argv=None):
                         help="run only this candidate (and the kit bars); may be repeated")
     parser.add_argument("--cdl", nargs=2, metavar=("CANDIDATE", "CELL"),
                         help="print the schematic of a candidate as the given cell, and stop")
+    parser.add_argument("--wiring", metavar="CANDIDATE",
+                        help="draw a layout candidate, extract it and write its cell's wiring table, and stop")
     parser.add_argument("--report", action="store_true",
                         help="print the candidate table of the saved results as reStructuredText, and stop")
     parser.add_argument("--add", action="append", metavar="NET=FF", default=[],
@@ -571,6 +585,9 @@ def main(argv=None):
     try:
         if args.cdl:
             print(cdl_file(*args.cdl), end="")
+            return 0
+        if args.wiring:
+            print(write_wiring(by_name(args.wiring, "layout")))
             return 0
         everything = layout_candidates() if args.mode == "layout" else candidates()
         if args.only:

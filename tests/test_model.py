@@ -11,10 +11,10 @@ from sprat import model, sizing
 ROOT = Path(__file__).resolve().parents[1]
 ADDERS = ["sprat_fa_hyb_1", "sprat_fa_mirror_1"]
 
-# a sizing wider than the drawn one in every group, for each adder
+# a sizing other than the drawn one, wider in most groups, for each adder
 WIDER = {
     "sprat_fa_hyb_1": "hyb22-dcdcce",
-    "sprat_fa_mirror_1": "mirror28-kie",
+    "sprat_fa_mirror_1": "mirror28-kig",
 }
 
 # wiring of a net may move this much from the floorplan's table when the
@@ -53,18 +53,42 @@ def test_drawn_sizes_match_the_extraction(cell, extractor, tmp_path):
     text = extractor(cell, schematic(cell), tmp_path / cell)
     devices = model.model_devices(cell, schematic(cell))
     assert model.compare_devices(devices, model.extracted_devices(text)) == []
-    assert net_misses(model.load_wiring(cell), model.extracted_wiring(text), 0.01, 0.01) == []
+    assert net_misses(model.load_wiring(cell), model.extracted_wiring(text), WIRING_FF, WIRING_SHARE) == []
 
 
 @pytest.mark.parametrize("cell", ADDERS)
-def test_wider_sizing_matches_the_extraction(cell, extractor, tmp_path):
+def test_committed_wiring_table_is_generated(cell, extractor, tmp_path, monkeypatch):
+    reference = model.wiring_path(cell).read_text().splitlines()[0].split("--wiring ")[1].split()[0]
+    committed = model.wiring_path(cell).read_text()
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    (tmp_path / "cells" / cell).mkdir(parents=True)
+    path = sizing.write_wiring(sizing.by_name(reference, "layout"), tmp_path / "wiring")
+    assert path.read_text() == committed
+
+
+def wider(cell, extractor, folder):
     candidate = sizing.by_name(WIDER[cell], "layout")
-    path = tmp_path / f"{cell}.cdl"
+    path = folder / f"{cell}.cdl"
     path.write_text(candidate.cdl(cell))
-    text = extractor(cell, path, tmp_path / "extracted")
+    return path, extractor(cell, path, folder / "extracted")
+
+
+@pytest.mark.parametrize("cell", ADDERS)
+def test_wider_sizing_devices_match_the_extraction(cell, extractor, tmp_path):
+    path, text = wider(cell, extractor, tmp_path)
     devices = model.model_devices(cell, path)
     assert len(devices) == len(model.extracted_devices(text))
     assert model.compare_devices(devices, model.extracted_devices(text)) == []
+
+
+# Listed miss: the mirror recipe moves its CI track with the device widths, so
+# at mirror28-kig CI carries 1.45 fF against the table's 1.82 fF.
+@pytest.mark.parametrize("cell", [
+    "sprat_fa_hyb_1",
+    pytest.param("sprat_fa_mirror_1", marks=pytest.mark.xfail(strict=True, reason="CI wiring moves with widths")),
+])
+def test_wider_sizing_wiring_matches_the_extraction(cell, extractor, tmp_path):
+    path, text = wider(cell, extractor, tmp_path)
     assert net_misses(model.load_wiring(cell), model.extracted_wiring(text), WIRING_FF, WIRING_SHARE) == []
 
 

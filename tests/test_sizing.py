@@ -204,3 +204,33 @@ def test_corner_choices_come_from_the_limits_file(tmp_path, monkeypatch, capsys)
 def test_committed_schematic_is_the_chosen_candidate(cell):
     path = study.ROOT / "cells" / cell / f"{cell}.cdl"
     assert path.read_text() == sizing.cdl_file(sizing.CHOSEN[cell], cell)
+
+
+# ------------------------------------------------------------------------------
+# Added capacitance and wiring tables
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("item", ["H", "H=much", "=1.0"])
+def test_garbled_added_capacitance_fails(item, capsys):
+    with pytest.raises(SystemExit, match="2"):
+        sizing.main(["--add", item])
+    assert "--add takes NET=FF" in capsys.readouterr().err
+
+
+def test_added_capacitance_needs_layout_mode(capsys):
+    with pytest.raises(SystemExit, match="2"):
+        sizing.main(["--mode", "schematic", "--add", "H=1"])
+    assert "in layout mode" in capsys.readouterr().err
+
+
+def test_added_capacitance_reaches_the_model_netlist(tmp_path):
+    candidate = sizing.by_name("hyb22-aaaaae", "layout")
+    text = candidate.layout_netlist(tmp_path, added=[("H", 1e-15)])
+    plain = candidate.layout_netlist(tmp_path)
+    extra = [line for line in text.splitlines() if line not in plain.splitlines()]
+    assert len(extra) == 1 and extra[0].split()[1:] == ["H", "VSS", "1e-15"]
+
+
+def test_wiring_of_an_unknown_candidate_fails(capsys):
+    assert sizing.main(["--wiring", "hyb22-nokit"]) == 1
+    assert "no candidate 'hyb22-nokit'" in capsys.readouterr().err

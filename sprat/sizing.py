@@ -487,6 +487,34 @@ def cdl_file(name, cell):
                       candidate.cdl(cell)])
 
 
+def frontier(results, candidate_list):
+    """Candidates that no other candidate of the same cell beats on both energy and delay figure."""
+    kept = []
+    for candidate in candidate_list:
+        mine = _point(results, candidate)
+        if mine is None:
+            continue
+        beaten = False
+        for other in candidate_list:
+            theirs = _point(results, other)
+            if other is candidate or other.target != candidate.target or theirs is None:
+                continue
+            if theirs[0] <= mine[0] and theirs[1] <= mine[1] and theirs != mine:
+                beaten = True
+                break
+        if not beaten:
+            kept.append(candidate)
+    return sorted(kept, key=lambda candidate: (candidate.target, _point(results, candidate)))
+
+
+def _point(results, candidate):
+    figures, bar = results.get(candidate.name), results.get(KIT_BARS[candidate.target])
+    if figures is None or "error" in figures or bar is None or "error" in bar:
+        return None
+    return (figures["energy_fj"]["total"],
+            study.delay_figure(study.worst_delays(figures), study.worst_delays(bar)))
+
+
 def candidate_rows(results, candidate_list, chosen):
     picked = set(chosen.values())
     rows = [["candidate", "cell", "T", "total fJ", "own fJ", "drivers fJ", "worst S ps", "worst CO ps",
@@ -560,6 +588,8 @@ def main(argv=None):
                         help="draw a layout candidate, extract it and write its cell's wiring table, and stop")
     parser.add_argument("--report", action="store_true",
                         help="print the candidate table of the saved results as reStructuredText, and stop")
+    parser.add_argument("--frontier", action="store_true",
+                        help="with --report, only the candidates that none beats on both energy and delay")
     parser.add_argument("--add", action="append", metavar="NET=FF", default=[],
                         help="layout mode: add this capacitance from NET to VSS in every candidate, "
                              "and keep the figures apart from the search's")
@@ -598,7 +628,9 @@ def main(argv=None):
             candidate_list = everything
         if args.report:
             saved = load_results(args.mode, args.corner)
-            ran = [candidate for candidate in everything if candidate.name in saved["results"]]
+            ran = [candidate for candidate in candidate_list if candidate.name in saved["results"]]
+            if args.frontier:
+                ran = frontier(saved["results"], ran)
             print(study.simple_table(candidate_rows(saved["results"], ran, saved["chosen"])))
             return 0
         study.find_ngspice(args.ngspice)

@@ -234,3 +234,23 @@ def test_added_capacitance_reaches_the_model_netlist(tmp_path):
 def test_wiring_of_an_unknown_candidate_fails(capsys):
     assert sizing.main(["--wiring", "hyb22-nokit"]) == 1
     assert "no candidate 'hyb22-nokit'" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Frontier
+# ------------------------------------------------------------------------------
+
+TRIO = [sizing.Candidate(f"hyb24-{name}", "hyb24", ()) for name in "xyz"]
+
+
+@pytest.mark.parametrize("order", [TRIO, TRIO[::-1]])
+def test_frontier_drops_a_beaten_candidate_in_both_orders(order):
+    results = dict(BARS, **{"hyb24-x": figures(1500, 270, 270), "hyb24-y": figures(1400, 300, 270),
+                            "hyb24-z": figures(1600, 290, 270)})
+    assert [candidate.name for candidate in sizing.frontier(results, order)] == ["hyb24-y", "hyb24-x"]
+
+
+def test_frontier_keeps_equal_points_and_skips_failed_runs():
+    results = dict(BARS, **{"hyb24-x": figures(1500, 270, 270), "hyb24-y": figures(1500, 270, 270),
+                            "hyb24-z": {"error": "ngspice exited 1"}})
+    assert [candidate.name for candidate in sizing.frontier(results, TRIO)] == ["hyb24-x", "hyb24-y"]

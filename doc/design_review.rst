@@ -3,8 +3,9 @@ sprat design review table
 =========================
 
 This table follows every finding of the plan's design review (DR-1 to DR-8),
-every case of the second review of the plan (R-1 to R-4) and every finding of
-the review of the plan's changes after the first cells (DR-9 to DR-13) into
+every case of the second review of the plan (R-1 to R-4), every finding of
+the review of the plan's changes after the first cells (DR-9 to DR-13) and
+every finding of the review after the adder layouts (DR-14 to DR-18) into
 the project: the failing case, its severity, the fix or the reason for none, and
 the test, run or part of the plan that covers it. Rows whose part is not built
 yet are also rows of ``signoff/pending``.
@@ -226,7 +227,90 @@ a first study run, and worked on schematic netlists.
        holds the locked goal equal to it. The layout of sprat_fa_hyb_1 is
        13 sites (47.174 um2), and sign-off's ``goals`` item passes.
 
-4. Figure checks
+4. Review of the changes after the adder layouts
+================================================
+
+The findings below were raised against the plan after the three adders were
+drawn and extracted, and checked by the reviewer with the built project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - CI on 2 cores runs past 60 minutes: the study ran twice, a layout
+       frontier is about 125 core-minutes, and ``os.cpu_count()`` ignores
+       ``taskset``.
+     - high
+     - The study runs in CI only as sign-off's bench, ``make study`` and
+       ``make sizing`` stay outside CI, and every pool follows
+       ``os.sched_getaffinity``.
+     - ``make`` builds no study (Makefile), and ``.ci/run`` calls ``make``
+       and ``make test`` only. ``sprat.spice.workers`` reads the affinity,
+       and ``tests/test_sizing.py`` and ``tests/test_study.py`` hold the
+       search's and the study's pools to it with a machine that reports 64
+       cores. The CI stage times are in the closing note of each issue.
+   * - DR-15
+     - No rule when no candidate meets the delay row, so the search returns
+       no pick.
+     - high
+     - A further written batch extends the list; an adder that cannot reach
+       the limit keeps its fastest candidate below the kit's energy and the
+       delay row stays pending.
+     - ``sprat.sizing.choose`` takes the least-energy candidate within the
+       kit composite's delay, else the fastest below its energy
+       (``tests/test_sizing.py``, both orders, and a candidate above the
+       kit's energy is never taken). Batch 2 of the hybrid adder held no
+       candidate within the limit, so batch 3 was written and run; neither
+       reached it, and sprat_fa_hyb_1 keeps hyb22-dcdace with
+       ``sprat:spec:hybrid_delay`` pending (``doc/study.rst``, section 3).
+   * - DR-16
+     - One stripe instance checks one rail kind over about a third of the
+       cell, and nothing in the project catches a cell's Metal2 under the
+       grid's via stacks.
+     - medium
+     - A template row holds the band, a project check holds every cell's
+       GDS to it at all three rails over the whole width, and the block
+       places each Metal2 cell under a VSS and a VDD stripe.
+     - The row ``metal2_rail_band`` (0.355 um) is derived by
+       ``python -m sprat.template`` from the platform's ``pdn.tcl`` and the
+       tech LEF. ``python -m sprat.checks rail-band`` runs in ``make`` on
+       every cell, and ``tests/test_rail_band.py`` holds a shape 5 nm
+       inside the band to a failure and one on its edge to a pass at each
+       rail, with a missing row, table or layout failing. ``make block``
+       finds the Metal2 cells from their layouts, fixes
+       ``stripe_vss_CELL`` and ``stripe_vdd_CELL`` under the stripes, and
+       ``python -m sprat.block --def`` confirms each stack over its
+       instance (``tests/test_block.py``); sign-off's ``routed`` item judges
+       the block.
+   * - DR-17
+     - Per-cell swing rows leave later cells unjudged, and a carry mux
+       without its PMOS would pass.
+     - medium
+     - One locked row ``swing`` on the worst shortfall over all library
+       cells; the bench fails when a cell prints no figure.
+     - Not built: ``sprat:spec:swing``, ``plan:bench:full_swing`` and
+       ``plan:fault:mux2_pmos_loss``.
+   * - DR-18
+     - The search and the locked rows tested delay differently, so a
+       candidate could pass one and fail the other.
+     - low
+     - One function computes the locked figure, the larger of worst S over
+       the kit's worst S and worst CO over the kit's worst CO, and both the
+       search and the study call it.
+     - ``sprat.study.delay_figure``, called by ``sprat.sizing.choose`` and by
+       the study's post step that prints ``hybrid_delay_ratio`` and
+       ``mirror_delay_ratio``. ``tests/test_study.py`` holds it with S and
+       CO in both orders, just past and at the bar, and with missing or
+       garbled figures; ``tests/test_sizing.py`` holds the search to it
+       with a candidate whose CO alone is past the kit's.
+
+5. Figure checks
 ================
 
 The review's figures were compared once with a second source by the slow tests

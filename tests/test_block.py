@@ -231,31 +231,34 @@ def test_stacks_over_the_stripe_instances_pass(tmp_path):
     found, faults = stacks_of(tmp_path)
     assert faults == []
     assert found == [
-        f"{VSS_CELL}: VSS stack on its bottom rail at y = 18.9 between x = 27.84 and 34.08, at x = 30.88",
-        f"{VSS_CELL}: VSS stack on its top rail at y = 26.46 between x = 27.84 and 34.08, at x = 30.88",
-        f"{VDD_CELL}: VDD stack on its middle rail at y = 22.68 between x = 65.76 and 72, at x = 68.68"]
+        f"{VSS_CELL}: VSS stack on its bottom rail at y = 18.9 between x = 27.84 and 34.56, at x = 30.88",
+        f"{VSS_CELL}: VSS stack on its top rail at y = 26.46 between x = 27.84 and 34.56, at x = 30.88",
+        f"{VDD_CELL}: VDD stack on its middle rail at y = 22.68 between x = 65.76 and 72.48, at x = 68.68"]
 
 
 def test_stacks_of_the_wrong_net_fail(tmp_path):
     found, faults = stacks_of(tmp_path, ("- VDD (", "- GND ("), ("- VSS (", "- VDD ("), ("- GND (", "- VSS ("))
     assert found == []
     assert faults == [
-        f"{VSS_CELL}: no VSS via stack {CUTS} on its bottom rail at y = 18.9 between x = 27.84 and 34.08, "
+        f"{VSS_CELL}: no VSS via stack {CUTS} on its bottom rail at y = 18.9 between x = 27.84 and 34.56, "
         "where a VDD stack lies",
-        f"{VSS_CELL}: no VSS via stack {CUTS} on its top rail at y = 26.46 between x = 27.84 and 34.08, "
+        f"{VSS_CELL}: no VSS via stack {CUTS} on its top rail at y = 26.46 between x = 27.84 and 34.56, "
         "where a VDD stack lies",
-        f"{VDD_CELL}: no VDD via stack {CUTS} on its middle rail at y = 22.68 between x = 65.76 and 72, "
+        f"{VDD_CELL}: no VDD via stack {CUTS} on its middle rail at y = 22.68 between x = 65.76 and 72.48, "
         "where a VSS stack lies"]
 
 
 def test_stack_missing_a_cut_fails(tmp_path):
     _, faults = stacks_of(tmp_path, ("NEW Metal3 0 + SHAPE STRIPE ( 68680 22680 ) via3_4_2200_440_1_5_410_410", ""))
-    assert faults == [f"{VDD_CELL}: no VDD via stack {CUTS} on its middle rail at y = 22.68 between x = 65.76 and 72"]
+    assert faults == [f"{VDD_CELL}: no VDD via stack {CUTS} on its middle rail at y = 22.68 between x = 65.76 and 72.48"]
 
 
-@pytest.mark.parametrize("left, passes", [(24640, False), (24645, True), (30875, True), (30880, False)])
-def test_stack_at_the_instance_edge(tmp_path, left, passes):
-    # the VSS stacks sit at x = 30.88 um and the hybrid adder is 6.24 um wide
+@pytest.mark.parametrize("shift, passes", [(0, False), (5, True), (None, True), (None, False)])
+def test_stack_at_the_instance_edge(tmp_path, shift, passes):
+    # the VSS stacks sit at x = 30.88 um; the instance's right edge on them
+    # fails and 5 nm past passes, as do its left edge 5 nm short and on them
+    width = round(records.load(HYBRID, CELLS).sites * 480)
+    left = 30880 - width + shift if shift is not None else (30875 if passes else 30880)
     found, faults = stacks_of(tmp_path, ("FIXED ( 27840 18900 )", f"FIXED ( {left} 18900 )"))
     assert len(found) == (3 if passes else 1)
     assert len(faults) == (0 if passes else 2)
@@ -263,7 +266,7 @@ def test_stack_at_the_instance_edge(tmp_path, left, passes):
 
 def test_instance_off_its_rails_fails(tmp_path):
     _, faults = stacks_of(tmp_path, ("FIXED ( 27840 18900 )", "FIXED ( 27840 26460 )"))
-    assert faults == [f"{VSS_CELL}: no VSS via stack {CUTS} on its top rail at y = 34.02 between x = 27.84 and 34.08"]
+    assert faults == [f"{VSS_CELL}: no VSS via stack {CUTS} on its top rail at y = 34.02 between x = 27.84 and 34.56"]
 
 
 @pytest.mark.parametrize("old, new, fault", [

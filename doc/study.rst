@@ -419,7 +419,12 @@ net, at the drawn sizes and at a wider sizing drawn by the same recipe.
 3.2 Batches
 -----------
 
-Each batch below was written into this report before it ran. A mirror
+Each batch below was written into this report before it ran. Batch 1 first
+ran at commit aa22521 on the wiring of the mirror adder as first drawn, and
+chose mirror28-kie (1902 fJ, a delay figure of 0.983). The mirror recipe was
+then reworked to draw every width of the batch, which moved some of its
+tracks, and batch 1 ran again at commit 168af7d on the wiring of the redrawn
+floorplan. The tables of section 3.4 are from that second run. A mirror
 candidate ``mirror28-XYZ`` has its carry stage at level X, its sum stage at Y
 and its output inverters at Z, with the levels of section 2 and these four
 more.
@@ -477,10 +482,189 @@ carry mux at Y and the S inverter at Z. The transmission gates of the second
 floorplan take at most 0.30 um, and its inverters beside them at most 0.42 um
 of PMOS, so the batch keeps to those widths.
 
-3. Chosen designs
+3.3 Second floorplan of the hybrid adder
+---------------------------------------
+
+The first floorplan carried H, H_N and A between the rows in Metal2, about
+4 fF on each of H and H_N, and its Metal2 crossed the VDD rail band
+(architecture section 1.2). In the second floorplan the carry mux and the
+XNOR share the A node in the upper row, with the A inverter beside the
+XNOR's A_N node, and the sum mux shares the H_N node with the H_N inverter
+in the lower row. Each pair of transmission gates takes its selects from
+below or above through the VDD rail in poly: the carry mux's H column is
+the H_N inverter's gate, the XNOR's B column is the B inverter's gate and
+the sum mux's CI column is the CI inverter's gate, and H_N, B_N and CI_N
+rise beside them. H leaves the XNOR in poly into the carry mux. Metal2 is
+used twice, inside a row and clear of the rail bands: H over the sum mux to
+its data node, and A over the XNOR to the A inverter's gate. The cell is
+14 sites wide (50.803 um2), the area bound.
+
+The extracted wiring of every net is listed below, summed over the
+capacitors that touch it, for the first floorplan at hyb22-ae (commit
+71323ea) and the second at the pick hyb22-dcdace (``signoff extract`` at
+commit d1b5a92).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Net
+     - First floorplan (fF)
+     - Second floorplan (fF)
+   * - A
+     - 2.97
+     - 1.39
+   * - A_N
+     - 0.62
+     - 0.66
+   * - B
+     - 1.08
+     - 1.52
+   * - B_N
+     - 1.83
+     - 1.22
+   * - CI
+     - 1.65
+     - 1.59
+   * - CI_N
+     - 1.90
+     - 1.78
+   * - CO
+     - 0.91
+     - 0.86
+   * - H
+     - 4.11
+     - 2.66
+   * - H_N
+     - 3.94
+     - 2.09
+   * - S
+     - 0.83
+     - 0.43
+   * - S_N
+     - 1.56
+     - 1.50
+   * - VDD
+     - 3.89
+     - 3.67
+   * - VSS
+     - 4.03
+     - 3.19
+
+The mirror adder keeps its floorplan. Its extracted wiring at the pick
+mirror28-kie against the first drawing at mirror28-bae is: A 3.01 (2.89)
+fF, B 2.70 (2.83), CI 1.64 (1.77), CO 0.52 (0.58), CO_N 1.83 (1.73), S 0.56
+(0.71), S_N 1.61 (1.62), P1 0.61 (0.43), N1 0.50 (0.48), P3 0.53 (0.53), N3
+0.46 (0.52), VDD 2.96 (2.99) and VSS 2.82 (2.85), and the series nodes stay
+below 0.02 fF.
+
+3.4 Frontier and picks
+----------------------
+
+The candidates that no other candidate of the same cell beats on both
+energy and delay figure are listed below, from the runs of batches 1 to 3
+(commits 168af7d, 0b9b359 and ef12fb4) as ``python -m sprat.sizing --report
+--frontier`` prints them. The delay
+figure is the one of the locked rows, the larger of worst S over the kit
+composite's worst S and worst CO over its worst CO, from
+``sprat.study.delay_figure``. Section 9 lists every candidate.
+
+============  =================  ==  ========  ======  ==========  ==========  ===========  ============  ==============  ======
+candidate     cell               T   total fJ  own fJ  drivers fJ  worst S ps  worst CO ps  delay figure  glitches S, CO
+============  =================  ==  ========  ======  ==========  ==========  ===========  ============  ==============  ======
+kit           study_kit_fa           2847      2176    671         270         259          -             14, 4
+hyb22-aaaaae  sprat_fa_hyb_1     22  1820      976     845         408         350          1.511         3, 4
+hyb22-acaaae  sprat_fa_hyb_1     22  1868      998     870         405         339          1.499         5, 4
+hyb22-caaaae  sprat_fa_hyb_1     22  1869      988     882         379         349          1.403         3, 4
+hyb22-caaaaf  sprat_fa_hyb_1     22  1898      1013    885         377         354          1.396         3, 4
+hyb22-dacaae  sprat_fa_hyb_1     22  1924      1016    907         362         357          1.377         3, 4
+hyb22-dccaae  sprat_fa_hyb_1     22  1967      1037    931         363         342          1.343         3, 4
+hyb22-dcdaae  sprat_fa_hyb_1     22  1976      1043    933         343         346          1.333         3, 4
+hyb22-dcdace  sprat_fa_hyb_1     22  2040      1065    975         351         335          1.298         3, 10           chosen
+mirror28-bae  sprat_fa_mirror_1  28  1579      1170    409         351         247          1.301         0, 0
+mirror28-bbe  sprat_fa_mirror_1  28  1623      1189    434         330         249          1.221         0, 0
+mirror28-ibe  sprat_fa_mirror_1  28  1709      1212    497         315         191          1.167         0, 0
+mirror28-hhe  sprat_fa_mirror_1  28  1731      1231    500         313         217          1.161         0, 0
+mirror28-jbe  sprat_fa_mirror_1  28  1742      1221    521         309         181          1.145         0, 0
+mirror28-ihe  sprat_fa_mirror_1  28  1772      1239    533         292         194          1.081         0, 0
+mirror28-jhe  sprat_fa_mirror_1  28  1805      1248    557         282         184          1.043         0, 0
+mirror28-khe  sprat_fa_mirror_1  28  1840      1258    582         274         176          1.014         0, 0
+mirror28-jie  sprat_fa_mirror_1  28  1877      1280    597         273         187          1.011         0, 0
+mirror28-kie  sprat_fa_mirror_1  28  1911      1289    623         264         179          0.978         0, 0            chosen
+============  =================  ==  ========  ======  ==========  ==========  ===========  ============  ==============  ======
+
+The mirror adder meets the kit composite's delay at mirror28-kie (carry
+stage 0.42 / 0.74 um, sum stage 0.30 / 0.55 um, output inverters 0.42 /
+0.64 um), 1911 fJ under the model. No hybrid candidate of batches 2 and 3
+reached it. The fastest, hyb22-dcdace, spends 2040 fJ at a delay figure of
+1.298, and so the hybrid adder keeps it as the fastest candidate below the
+kit's energy. At equal delay the hybrid adder spends more than the mirror
+adder all along the frontier: at a delay figure of 1.30 it takes 2040 fJ
+against 1579 fJ, 1.29 times as much.
+
+Its CO sets the limit. On its worst step (A = 1, CI = 0, B rising) H rises
+through the XNOR from the A driver, and then the A driver charges the four
+load inverters through the carry mux, so CO waits on two transmission gates
+in series behind one sg13g2_inv_1. Widening the carry mux from 0.15 to
+0.30 um, the widest that the second floorplan draws, took at most 11 ps off
+CO, while the kit composite's a21o_1 restores CO. S follows the A inverter and
+the XNOR into H, then the sum mux and the S inverter; larger input and H_N
+inverters took S from 408 to 343 ps, and the S inverter f (batch 3) took
+a few more picoseconds off S but loaded S_N and slowed CO.
+
+3.5 Cost of wiring on H and H_N
+-------------------------------
+
+The table below gives the change in the pick's figures under the model for
+1 fF more on H or on H_N, to VSS, from ``python -m sprat.sizing --only
+hyb22-dcdace --add H=1`` and ``--add H_N=1`` (commit d1b5a92).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 19 19 20 20
+
+   * - Added
+     - Total energy (fJ)
+     - Drivers' share (fJ)
+     - Worst S, CO (ps)
+     - Delay figure
+   * - none
+     - 2040
+     - 975
+     - 351, 335
+     - 1.298
+   * - 1 fF on H
+     - 2095 (+55)
+     - 1004 (+29)
+     - 372, 351 (+21, +16)
+     - 1.378
+   * - 1 fF on H_N
+     - 2087 (+47)
+     - 980 (+5)
+     - 362, 347 (+11, +12)
+     - 1.342
+
+H is charged from the A driver through the XNOR's gates, so half of its cost
+falls on the drivers; H_N is charged by the H_N inverter from the cell's own
+supply. The 1.45 fF taken off H and 1.85 fF off H_N by the second floorplan
+are worth about 170 fJ and, taken linearly, 0.2 of the delay figure at the
+pick.
+
+3.6 Model against extraction
+----------------------------
+
+The picks were drawn, extracted and run by the study (section 5). The model
+gave hyb22-dcdace 2040 fJ, S 351 ps and CO 335 ps, and the extracted cell
+gave 2023 fJ, 347 ps and 332 ps. The model gave mirror28-kie 1911 fJ, S 264
+ps and CO 179 ps, and the extracted cell gave 1885 fJ, 264 ps and 180 ps. The
+model's diffusion equals Magic's device by device, and its wiring is the
+floorplan's table, drawn at hyb22-ae and mirror28-bae; the extracted picks
+carry 0.8 % and 1.4 % less energy than the model gave them.
+
+4. Chosen designs
 =================
 
-The search chose the three candidates below. Their schematics are
+The searches chose the candidates below. Their schematics are
 ``cells/CELL/CELL.cdl``, written by ``python -m sprat.sizing --cdl CANDIDATE
 CELL``, and a unit test holds each file equal to its candidate.
 
@@ -493,13 +677,15 @@ CELL``, and a unit test holds each file equal to its candidate.
      - T
      - Sizes (NMOS / PMOS W in um, L = 0.13 um)
    * - sprat_fa_hyb_1
-     - hyb22-ae
+     - hyb22-dcdace
      - 22
-     - every device 0.15 / 0.15, S inverter 0.42 / 0.64
+     - A, B and CI inverters 0.30 / 0.42, XNOR 0.30 / 0.30, H_N inverter
+       0.30 / 0.42, sum mux 0.15 / 0.15, carry mux 0.30 / 0.30, S inverter
+       0.42 / 0.64
    * - sprat_fa_mirror_1
-     - mirror28-bae
+     - mirror28-kie
      - 28
-     - carry stage 0.15 / 0.30, sum stage 0.15 / 0.15, output inverters
+     - carry stage 0.42 / 0.74, sum stage 0.30 / 0.55, output inverters
        0.42 / 0.64
    * - sprat_ha_1
      - ha16s-ff
@@ -507,99 +693,83 @@ CELL``, and a unit test holds each file equal to its candidate.
      - NOR 0.55 / 1.68 (series PMOS), AOI21 1.10 (series NMOS) and 0.55 /
        1.68, NAND 1.10 (series NMOS) / 0.84, CO inverter 0.55 / 0.84
 
-On the schematics, the hybrid adder meets the kit's delay at the smallest
-devices of the list, with 13 ps of slack on S and 49 ps on CO, and neither
-output glitched. No candidate of the search carried wiring or the diffusion
-of a layout, and section 4.1 gives the chosen three after extraction.
-Hybrid candidates with larger inner devices or a raised carry mux glitched up
-to eight times on CO. The mirror adder's choice has 2 ps of slack on S. The
-least-energy candidate with restoring outputs, hyb24b-ae
-(1310 fJ, S 266 ps, CO 254 ps), is 4 % above the chosen hybrid adder and 2 %
-above the mirror adder. It is the starting point of sprat_fa_hyb_2.
+The full adders come from the layout search of section 3 and the half adder
+from the schematic search of section 2, which section 5 gives after
+extraction. The least-energy candidate of the schematic search with
+restoring outputs, hyb24b-ae (1310 fJ, S 266 ps, CO 254 ps on schematics),
+is the starting point of sprat_fa_hyb_2.
 
-No half adder built on the hybrid XNOR reached the kit's delay: the fastest,
-ha14h-eae, took 153 ps on S against 136 ps. Only ha16s-ff and ha16s-fg met
-both bars (ha16s-ef missed S by under 1 ps), and the chosen ha16s-ff spends
-17 % more than the two kit cells.
+No half adder built on the hybrid XNOR reached the kit's delay on the
+schematics: the fastest, ha14h-eae, took 153 ps on S against 136 ps. Only
+ha16s-ff and ha16s-fg met both bars (ha16s-ef missed S by under 1 ps), and
+the chosen ha16s-ff spends 17 % more than the two kit cells.
 
-4. Results at the typical corner
+5. Results at the typical corner
 ================================
 
 The tables in this section are from ``make study`` (``python -m
-sprat.study``, then ``python -m sprat.study report``) at commit 71323ea.
+sprat.study``, then ``python -m sprat.study report``) at commit d1b5a92.
 Every cell of the bench, the sprat adders included, is the netlist that
 ``signoff extract`` writes from its layout.
 
-The full adders are compared below. The same deck, run by ``signoff run
-signoff/sprat.toml`` at commit 71323ea, gave ``energy_ratio`` = 1.3320, so
-the hybrid adder misses the specification's 0.999 and the stretch row's 0.75.
+The full adders are compared below. The study printed ``energy_ratio`` =
+1.0733, ``hybrid_delay_ratio`` = 1.2871 and ``mirror_delay_ratio`` =
+0.9772, so the mirror adder meets the kit composite's delay, and the hybrid
+adder misses the specification's energy row (0.999), its stretch row (0.75)
+and its delay row (1.0).
 
 =================  ======  ==========  ========  ========  =============  ==========  ======
 cell               own fJ  drivers fJ  total fJ  loads fJ  worst ps       glitches    PDP fJ
 =================  ======  ==========  ========  ========  =============  ==========  ======
-sprat_fa_hyb_1     1131    960         2090      929       S 490, CO 426  S 8, CO 12  5.69
-sprat_fa_mirror_1  1180    390         1569      554       S 369, CO 245  S 0, CO 0   3.22
+sprat_fa_hyb_1     1058    965         2023      770       S 347, CO 332  S 3, CO 6   3.91
+sprat_fa_mirror_1  1289    596         1885      538       S 264, CO 180  S 0, CO 0   2.76
 study_kit_fa       2176    671         2847      601       S 270, CO 259  S 14, CO 4  4.27
 =================  ======  ==========  ========  ========  =============  ==========  ======
 
-The ratios are 1.332 for the hybrid adder over the mirror adder, 0.734 for the
-hybrid adder over the kit composite and 0.551 for the mirror adder over the
-kit composite. Both sprat adders are slower than the kit composite, on S by
-220 and 99 ps, and the hybrid adder's outputs glitched 20 times.
+The ratios to the kit composite are 0.711 for the hybrid adder and 0.662 for
+the mirror adder. The hybrid adder's drivers deliver 965 fJ against 596 fJ
+for the mirror adder, 449.8 fC of it through A, and its own supply 1058 fJ
+against 1289 fJ. Its outputs glitched 9 times, against 20 in the first
+floorplan.
 
-4.1 Schematics and layouts
---------------------------
+5.1 First and second layouts
+----------------------------
 
-The table below sets the extracted figures beside those of the schematics,
-which are from ``python -m sprat.study --mode schematic`` at the same commit
-(kit cells and inverters extracted in both runs). On the schematics the ratio
-was 0.976.
+The table below sets the picks beside the first layouts, from ``make study``
+at commit 71323ea, in which the adders had the sizes of the schematic
+search (hyb22-ae, mirror28-bae) and the hybrid adder its first floorplan.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
    * - Cell
-     - Schematic total fJ
-     - Extracted total fJ
-     - Schematic drivers fJ
-     - Extracted drivers fJ
-     - Schematic worst S, CO ps
-     - Extracted worst S, CO ps
+     - First total fJ
+     - Second total fJ
+     - First drivers fJ
+     - Second drivers fJ
+     - First worst S, CO ps
+     - Second worst S, CO ps
    * - sprat_fa_hyb_1
-     - 1257
      - 2090
-     - 578
+     - 2023
      - 960
-     - 269, 232
+     - 965
      - 490, 426
+     - 347, 332
    * - sprat_fa_mirror_1
-     - 1288
      - 1569
-     - 205
+     - 1885
      - 390
-     - 280, 196
+     - 596
      - 369, 245
-   * - sprat_ha_1
-     - 2096
-     - 2171
-     - 661
-     - 638
-     - 135, 112
-     - 146, 114
+     - 264, 180
 
-The hybrid adder gains 833 fJ from its layout and the mirror adder 281 fJ.
-The sizes were chosen on schematics, where no wiring loads a node, and the
-hybrid adder was sized to the smallest devices of the list. In its extracted
-netlist H and H_N each carry about 4 fF of wiring (Metal2 across both rows
-and the poly of the gate crossings between its transmission gates), which
-0.15 um devices charge and which A and CI charge through the open gates. Its
-drivers' share rose by 382 fJ, the slow H and H_N let both muxes conduct at
-once, and the glitches on S and CO follow. The mirror adder keeps its series
-nodes in uncontacted diffusion and runs its wiring in Metal1 and poly in 10
-sites, against 13 for the hybrid adder.
+The energy ratio fell from 1.332 to 1.073. The hybrid adder got faster by
+143 ps on S at a little less energy, from its shorter H and H_N and wider
+devices; the mirror adder met the kit's delay by spending 20 % more.
 
-4.2 Pins and the other cells
+5.2 Pins and the other cells
 ----------------------------
 
 The drivers' charge into each pin over the nine patterns is listed below. A
@@ -614,14 +784,14 @@ behind the open gate, up to the load on the output.
    * - Cell
      - Charge a pin (fC)
    * - sprat_fa_hyb_1
-     - A 497.9, B 53.9, CI 247.9
+     - A 449.8, B 82.7, CI 271.8
    * - sprat_fa_mirror_1
-     - A 116.3, B 124.2, CI 84.4
-   * - study_kit_fa
+     - A 184.7, B 183.2, CI 129.0
+   * - kit composite
      - A 188.1, B 182.0, CI 188.9
    * - sprat_ha_1
      - A 264.3, B 267.4
-   * - study_kit_ha
+   * - kit half adder
      - A 190.2, B 170.8
    * - sprat_xnor2_hyb_1
      - A 471.2, B 129.6
@@ -666,27 +836,27 @@ sprat_mux2_tg_1  152     799         950       274       Y 93      Y 0       0.4
 sg13g2_mux2_1    895     334         1229      245       X 177     X 0       1.21
 ===============  ======  ==========  ========  ========  ========  ========  ======
 
-5. Delay matrices
+6. Delay matrices
 =================
 
 Each matrix below has the vector before the step as its row and the vector
 after it as its column, with the inputs in the order A, B, CI (A, B for the
 half adders). NA marks a step that leaves the output unchanged. The figures
-are from the same run as section 4.
+are from the same run as section 5.
 
 The S matrix of sprat_fa_hyb_1 is below, in ps.
 
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 from  000  001  010  011  100  101  110  111
 ====  ===  ===  ===  ===  ===  ===  ===  ===
-000   *    131  223  NA   320  NA   NA   130
-001   209  *    NA   404  NA   483  200  NA
-010   444  NA   *    237  NA   230  318  NA
-011   NA   448  213  *    243  NA   NA   351
-100   457  NA   NA   239  *    237  350  NA
-101   NA   462  210  NA   226  *    NA   378
-110   NA   122  220  NA   316  NA   *    131
-111   285  NA   NA   411  NA   490  189  *
+000   *    130  210  NA   287  NA   NA   126
+001   190  *    NA   283  NA   346  176  NA
+010   345  NA   *    199  NA   197  277  NA
+011   NA   330  181  *    202  NA   NA   265
+100   347  NA   NA   198  *    199  305  NA
+101   NA   333  179  NA   190  *    NA   293
+110   NA   135  196  NA   257  NA   *    130
+111   254  NA   NA   273  NA   321  180  *
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 
 The CO matrix of sprat_fa_hyb_1 is below, in ps.
@@ -694,14 +864,14 @@ The CO matrix of sprat_fa_hyb_1 is below, in ps.
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 from  000  001  010  011  100  101  110  111
 ====  ===  ===  ===  ===  ===  ===  ===  ===
-000   *    NA   NA   262  NA   152  120  134
-001   NA   *    NA   267  NA   131  159  119
-010   NA   NA   *    139  NA   143  397  289
-011   94   344  94   *    93   NA   NA   NA
-100   NA   NA   NA   149  *    140  425  308
-101   95   359  97   NA   94   *    NA   NA
-110   122  146  298  NA   426  NA   *    NA
-111   168  129  255  NA   374  NA   NA   *
+000   *    NA   NA   214  NA   127  89   96
+001   NA   *    NA   221  NA   109  116  85
+010   NA   NA   *    111  NA   120  305  216
+011   77   263  79   *    80   NA   NA   NA
+100   NA   NA   NA   117  *    113  332  235
+101   80   266  83   NA   79   *    NA   NA
+110   108  132  198  NA   280  NA   *    NA
+111   152  116  166  NA   237  NA   NA   *
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 
 The S matrix of sprat_fa_mirror_1 is below, in ps.
@@ -709,14 +879,14 @@ The S matrix of sprat_fa_mirror_1 is below, in ps.
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 from  000  001  010  011  100  101  110  111
 ====  ===  ===  ===  ===  ===  ===  ===  ===
-000   *    169  164  NA   174  NA   NA   178
-001   354  *    NA   346  NA   339  331  NA
-010   343  NA   *    333  NA   321  335  NA
-011   NA   319  297  *    291  NA   NA   212
-100   369  NA   NA   326  *    328  335  NA
-101   NA   319  292  NA   298  *    NA   203
-110   NA   315  311  NA   309  NA   *    207
-111   300  NA   NA   263  NA   247  251  *
+000   *    168  174  NA   181  NA   NA   195
+001   224  *    NA   259  NA   253  254  NA
+010   227  NA   *    243  NA   236  256  NA
+011   NA   260  247  *    241  NA   NA   227
+100   233  NA   NA   238  *    241  256  NA
+101   NA   259  240  NA   250  *    NA   219
+110   NA   257  261  NA   264  NA   *    222
+111   183  NA   NA   181  NA   171  173  *
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 
 The CO matrix of sprat_fa_mirror_1 is below, in ps.
@@ -724,14 +894,14 @@ The CO matrix of sprat_fa_mirror_1 is below, in ps.
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 from  000  001  010  011  100  101  110  111
 ====  ===  ===  ===  ===  ===  ===  ===  ===
-000   *    NA   NA   173  NA   176  188  117
-001   NA   *    NA   179  NA   180  176  118
-010   NA   NA   *    166  NA   163  180  113
-011   131  237  217  *    208  NA   NA   NA
-100   NA   NA   NA   158  *    169  180  113
-101   131  237  213  NA   217  *    NA   NA
-110   136  234  230  NA   225  NA   *    NA
-111   140  245  223  NA   218  NA   NA   *
+000   *    NA   NA   165  NA   166  180  114
+001   NA   *    NA   171  NA   171  174  116
+010   NA   NA   *    156  NA   155  173  109
+011   105  176  161  *    148  NA   NA   NA
+100   NA   NA   NA   151  *    159  175  111
+101   104  174  153  NA   162  *    NA   NA
+110   110  173  172  NA   170  NA   *    NA
+111   112  178  162  NA   160  NA   NA   *
 ====  ===  ===  ===  ===  ===  ===  ===  ===
 
 The S matrix of the kit composite adder is below, in ps.
@@ -808,23 +978,21 @@ from  00  01  10  11
 11    65  81  86  *
 ====  ==  ==  ==  ===
 
-6. Slow corner
+7. Slow corner
 ==============
 
-The tables below are from ``python -m sprat.study --corner ss`` (every cell
-extracted) and ``python -m sprat.study --corner ss --mode schematic`` (every
-cell under test as a schematic), both at commit 71323ea. After extraction
-the ratio of the hybrid adder to the mirror adder is 1.353, against 0.986 on
-the schematics. Both adders were sized at tt, and at ss both are slower on S
-than the kit composite: 902 and 680 ps against 427 ps.
-
-The first group of tables has every cell extracted.
+The tables below are from ``make study CORNER=ss`` (``python -m sprat.study
+--corner ss``, every cell extracted) at commit d1b5a92. Both adders were
+sized at tt. At ss the ratio of the hybrid adder to the mirror adder is
+1.083, the hybrid adder's delay figure 1.397 and the mirror adder's 0.9997,
+so the mirror adder keeps the kit composite's delay there as well, by
+0.1 ps. No specification row bounds delay at ss.
 
 =================  ======  ==========  ========  ========  =============  ==========  ======
 cell               own fJ  drivers fJ  total fJ  loads fJ  worst ps       glitches    PDP fJ
 =================  ======  ==========  ========  ========  =============  ==========  ======
-sprat_fa_hyb_1     907     762         1669      719       S 902, CO 780  S 8, CO 12  8.36
-sprat_fa_mirror_1  927     306         1233      439       S 680, CO 401  S 0, CO 0   4.66
+sprat_fa_hyb_1     841     765         1606      587       S 596, CO 541  S 3, CO 10  5.32
+sprat_fa_mirror_1  1017    466         1483      429       S 427, CO 291  S 0, CO 0   3.51
 study_kit_fa       1728    521         2249      476       S 427, CO 414  S 14, CO 4  5.33
 =================  ======  ==========  ========  ========  =============  ==========  ======
 
@@ -850,24 +1018,7 @@ sprat_mux2_tg_1  123     632         754       215       Y 148     Y 0       0.6
 sg13g2_mux2_1    714     258         972       201       X 283     X 0       1.53
 ===============  ======  ==========  ========  ========  ========  ========  ======
 
-The second group has every cell under test as a schematic.
-
-=================  ======  ==========  ========  ========  =============  ==========  ======
-cell               own fJ  drivers fJ  total fJ  loads fJ  worst ps       glitches    PDP fJ
-=================  ======  ==========  ========  ========  =============  ==========  ======
-sprat_fa_hyb_1     532     448         979       525       S 486, CO 407  S 0, CO 0   2.65
-sprat_fa_mirror_1  842     152         993       431       S 489, CO 314  S 0, CO 0   2.70
-study_kit_fa       1795    581         2375      466       S 440, CO 444  S 12, CO 2  5.86
-=================  ======  ==========  ========  ========  =============  ==========  ======
-
-============  ======  ==========  ========  ========  =============  =========  ======
-cell          own fJ  drivers fJ  total fJ  loads fJ  worst ps       glitches   PDP fJ
-============  ======  ==========  ========  ========  =============  =========  ======
-sprat_ha_1    1138    506         1644      407       S 212, CO 177  S 0, CO 0  1.94
-study_kit_ha  1038    371         1409      415       S 211, CO 196  S 0, CO 0  1.66
-============  ======  ==========  ========  ========  =============  =========  ======
-
-7. Checks of the figures
+8. Checks of the figures
 ========================
 
 Each kind of figure was compared once with a hand calculation or a second
@@ -902,18 +1053,195 @@ sg13g2_inv_1 with 50 fF on its input and 200 fF on its output.
    * - average power and PDP
      - planted figures: 1260 fJ and a 50 ps delay
      - 7 uW and 0.35 fJ
+   * - layout model (energy, delays)
+     - the picks drawn, extracted and run by the study (section 3.6)
+     - energy within 1.4 %, worst S and CO within 4 ps
+   * - layout model (diffusion, wiring)
+     - ``signoff extract`` of each adder at its drawn sizes and at a wider
+       sizing, by the tests in ``tests/test_model.py``
+     - diffusion equal device by device within 1 %; wiring within 0.15 fF
+       and 10 % a net, except CI of the mirror adder at mirror28-kig (1.45
+       against 1.82 fF), which stands as an expected failure and a row of
+       ``signoff/pending``
+   * - delay figure
+     - S and CO planted in both orders, at and just past the bar, by
+       ``tests/test_study.py``
+     - the larger ratio in both orders
 
-8. Targets
-==========
+9. Layout candidates
+====================
 
-The specification row ``hybrid_energy`` asks for an energy ratio of at most
-0.999 at tt, judged on extracted netlists. The layouts give 1.332, so the row
-is missed by 33 %, and the stretch row (0.75) by more. Both are rows of
-``signoff/pending``. On the schematics the ratio was 0.976, and the loss
-comes from the hybrid adder's wiring and diffusion, which the sizing search
-never saw (section 4.1). Both full adders are also slower than the kit
-composite after extraction, at tt and at ss, and the half adder spends 28 %
-more than the kit cells it replaces. These misses are rows of
-``signoff/pending`` as well. The next steps are a sizing search on netlists
-that carry the layout's diffusion and an estimate of its wiring, and a
-floorplan of the hybrid adder that keeps H and H_N short.
+Every candidate of the layout batches is listed below, from the runs of
+batches 1 to 3 (commits 168af7d, 0b9b359 and ef12fb4) as ``python -m
+sprat.sizing --report`` prints them, with the kit composite's figures of the
+same runs. No candidate's run failed.
+
+============  =================  ==  ========  ======  ==========  ==========  ===========  ============  ==============  ======
+candidate     cell               T   total fJ  own fJ  drivers fJ  worst S ps  worst CO ps  delay figure  glitches S, CO
+============  =================  ==  ========  ======  ==========  ==========  ===========  ============  ==============  ======
+kit           study_kit_fa           2847      2176    671         270         259          -             14, 4
+mirror28-bae  sprat_fa_mirror_1  28  1579      1170    409         351         247          1.301         0, 0
+mirror28-baf  sprat_fa_mirror_1  28  1626      1217    409         356         245          1.320         0, 0
+mirror28-bag  sprat_fa_mirror_1  28  1694      1286    409         376         248          1.394         0, 0
+mirror28-bbe  sprat_fa_mirror_1  28  1623      1189    434         330         249          1.221         0, 0
+mirror28-bbf  sprat_fa_mirror_1  28  1670      1236    434         339         247          1.257         0, 0
+mirror28-bbg  sprat_fa_mirror_1  28  1738      1304    434         362         250          1.341         0, 0
+mirror28-bhe  sprat_fa_mirror_1  28  1693      1223    470         351         254          1.301         0, 0
+mirror28-bhf  sprat_fa_mirror_1  28  1742      1272    470         361         251          1.338         0, 0
+mirror28-bhg  sprat_fa_mirror_1  28  1812      1342    470         385         252          1.426         0, 0
+mirror28-bie  sprat_fa_mirror_1  28  1774      1264    510         347         263          1.284         0, 0
+mirror28-bif  sprat_fa_mirror_1  28  1827      1316    510         355         259          1.316         0, 0
+mirror28-big  sprat_fa_mirror_1  28  1903      1392    510         377         260          1.395         1, 0
+mirror28-hae  sprat_fa_mirror_1  28  1624      1185    439         356         213          1.319         0, 0
+mirror28-haf  sprat_fa_mirror_1  28  1671      1232    439         367         209          1.360         0, 0
+mirror28-hag  sprat_fa_mirror_1  28  1740      1301    439         388         209          1.438         0, 0
+mirror28-hbe  sprat_fa_mirror_1  28  1666      1202    464         330         215          1.224         0, 0
+mirror28-hbf  sprat_fa_mirror_1  28  1713      1249    464         339         211          1.256         0, 0
+mirror28-hbg  sprat_fa_mirror_1  28  1781      1317    464         357         211          1.324         0, 0
+mirror28-hhe  sprat_fa_mirror_1  28  1731      1231    500         313         217          1.161         0, 0
+mirror28-hhf  sprat_fa_mirror_1  28  1778      1278    500         320         213          1.184         0, 0
+mirror28-hhg  sprat_fa_mirror_1  28  1846      1346    500         337         213          1.250         0, 0
+mirror28-hie  sprat_fa_mirror_1  28  1808      1268    540         308         223          1.142         0, 0
+mirror28-hif  sprat_fa_mirror_1  28  1858      1318    540         313         217          1.161         0, 0
+mirror28-hig  sprat_fa_mirror_1  28  1929      1388    540         329         216          1.219         0, 0
+mirror28-iae  sprat_fa_mirror_1  28  1667      1195    472         352         189          1.303         0, 0
+mirror28-iaf  sprat_fa_mirror_1  28  1714      1242    472         357         184          1.322         0, 0
+mirror28-iag  sprat_fa_mirror_1  28  1782      1310    472         370         183          1.370         0, 0
+mirror28-ibe  sprat_fa_mirror_1  28  1709      1212    497         315         191          1.167         0, 0
+mirror28-ibf  sprat_fa_mirror_1  28  1756      1258    497         322         186          1.192         0, 0
+mirror28-ibg  sprat_fa_mirror_1  28  1822      1325    497         337         184          1.249         0, 0
+mirror28-ihe  sprat_fa_mirror_1  28  1772      1239    533         292         194          1.081         0, 0
+mirror28-ihf  sprat_fa_mirror_1  28  1819      1286    533         296         188          1.097         0, 0
+mirror28-ihg  sprat_fa_mirror_1  28  1886      1352    533         308         186          1.140         0, 0
+mirror28-iie  sprat_fa_mirror_1  28  1846      1272    573         284         198          1.051         0, 0
+mirror28-iif  sprat_fa_mirror_1  28  1894      1320    573         286         191          1.060         0, 0
+mirror28-iig  sprat_fa_mirror_1  28  1962      1388    573         298         188          1.103         0, 0
+mirror28-jae  sprat_fa_mirror_1  28  1700      1204    496         352         180          1.304         0, 0
+mirror28-jaf  sprat_fa_mirror_1  28  1747      1251    496         357         174          1.323         0, 0
+mirror28-jag  sprat_fa_mirror_1  28  1814      1318    496         370         171          1.370         0, 0
+mirror28-jbe  sprat_fa_mirror_1  28  1742      1221    521         309         181          1.145         0, 0
+mirror28-jbf  sprat_fa_mirror_1  28  1788      1267    521         311         176          1.153         0, 0
+mirror28-jbg  sprat_fa_mirror_1  28  1855      1334    521         324         173          1.200         0, 0
+mirror28-jhe  sprat_fa_mirror_1  28  1805      1248    557         282         184          1.043         0, 0
+mirror28-jhf  sprat_fa_mirror_1  28  1851      1294    557         285         178          1.055         0, 0
+mirror28-jhg  sprat_fa_mirror_1  28  1918      1361    557         295         175          1.092         0, 0
+mirror28-jie  sprat_fa_mirror_1  28  1877      1280    597         273         187          1.011         0, 0
+mirror28-jif  sprat_fa_mirror_1  28  1924      1327    597         274         180          1.016         0, 0
+mirror28-jig  sprat_fa_mirror_1  28  1991      1394    597         284         177          1.053         0, 0
+mirror28-kae  sprat_fa_mirror_1  28  1735      1214    521         352         171          1.305         0, 0
+mirror28-kaf  sprat_fa_mirror_1  28  1782      1261    521         357         165          1.324         0, 0
+mirror28-kag  sprat_fa_mirror_1  28  1849      1328    521         370         162          1.371         0, 0
+mirror28-kbe  sprat_fa_mirror_1  28  1777      1231    546         309         173          1.146         0, 0
+mirror28-kbf  sprat_fa_mirror_1  28  1824      1277    546         312         167          1.154         0, 0
+mirror28-kbg  sprat_fa_mirror_1  28  1890      1344    546         320         163          1.185         0, 0
+mirror28-khe  sprat_fa_mirror_1  28  1840      1258    582         274         176          1.014         0, 0
+mirror28-khf  sprat_fa_mirror_1  28  1886      1304    582         276         169          1.021         0, 0
+mirror28-khg  sprat_fa_mirror_1  28  1953      1370    582         284         165          1.053         0, 0
+mirror28-kie  sprat_fa_mirror_1  28  1911      1289    623         264         179          0.978         0, 0            chosen
+mirror28-kif  sprat_fa_mirror_1  28  1958      1335    623         264         171          0.978         0, 0
+mirror28-kig  sprat_fa_mirror_1  28  2025      1402    623         273         167          1.010         0, 0
+hyb22-aaaaae  sprat_fa_hyb_1     22  1820      976     845         408         350          1.511         3, 4
+hyb22-aaaace  sprat_fa_hyb_1     22  1889      1000    889         418         341          1.550         5, 8
+hyb22-aaacae  sprat_fa_hyb_1     22  1860      999     861         420         362          1.555         3, 4
+hyb22-aaacce  sprat_fa_hyb_1     22  1929      1023    905         430         353          1.594         3, 8
+hyb22-aacaae  sprat_fa_hyb_1     22  1858      1001    857         423         357          1.569         5, 4
+hyb22-aacace  sprat_fa_hyb_1     22  1928      1026    902         434         347          1.606         5, 8
+hyb22-aaccae  sprat_fa_hyb_1     22  1897      1024    873         435         368          1.612         5, 4
+hyb22-aaccce  sprat_fa_hyb_1     22  1967      1049    918         445         358          1.650         5, 8
+hyb22-aadaae  sprat_fa_hyb_1     22  1870      1010    860         428         361          1.587         5, 4
+hyb22-aadace  sprat_fa_hyb_1     22  1938      1035    904         438         351          1.624         5, 10
+hyb22-aadcae  sprat_fa_hyb_1     22  1909      1034    875         440         373          1.630         3, 4
+hyb22-aadcce  sprat_fa_hyb_1     22  1977      1058    919         450         363          1.667         5, 6
+hyb22-acaaae  sprat_fa_hyb_1     22  1868      998     870         405         339          1.499         5, 4
+hyb22-acaace  sprat_fa_hyb_1     22  1936      1022    914         415         340          1.536         5, 8
+hyb22-acacae  sprat_fa_hyb_1     22  1907      1021    886         415         350          1.539         3, 4
+hyb22-acacce  sprat_fa_hyb_1     22  1975      1045    930         425         352          1.575         5, 8
+hyb22-accaae  sprat_fa_hyb_1     22  1906      1023    882         419         342          1.551         5, 4
+hyb22-accace  sprat_fa_hyb_1     22  1974      1047    926         428         332          1.587         5, 10
+hyb22-acccae  sprat_fa_hyb_1     22  1944      1046    898         429         352          1.591         5, 4
+hyb22-acccce  sprat_fa_hyb_1     22  2012      1070    942         439         343          1.626         5, 8
+hyb22-acdaae  sprat_fa_hyb_1     22  1917      1032    885         423         346          1.569         5, 4
+hyb22-acdace  sprat_fa_hyb_1     22  1984      1056    928         433         336          1.604         5, 10
+hyb22-acdcae  sprat_fa_hyb_1     22  1955      1055    900         434         357          1.608         5, 4
+hyb22-acdcce  sprat_fa_hyb_1     22  2022      1079    943         444         346          1.643         5, 10
+hyb22-caaaae  sprat_fa_hyb_1     22  1869      988     882         379         349          1.403         3, 4
+hyb22-caaace  sprat_fa_hyb_1     22  1936      1011    925         394         340          1.460         3, 4
+hyb22-caacae  sprat_fa_hyb_1     22  1909      1012    898         389         361          1.441         0, 4
+hyb22-caacce  sprat_fa_hyb_1     22  1976      1035    941         404         352          1.497         3, 4
+hyb22-cacaae  sprat_fa_hyb_1     22  1906      1012    894         388         356          1.436         3, 4
+hyb22-cacace  sprat_fa_hyb_1     22  1973      1035    938         396         346          1.469         5, 10
+hyb22-caccae  sprat_fa_hyb_1     22  1945      1035    910         398         368          1.473         3, 4
+hyb22-caccce  sprat_fa_hyb_1     22  2012      1059    953         406         358          1.506         3, 8
+hyb22-cadaae  sprat_fa_hyb_1     22  1916      1020    896         392         360          1.453         3, 4
+hyb22-cadace  sprat_fa_hyb_1     22  1983      1043    939         401         350          1.485         3, 6
+hyb22-cadcae  sprat_fa_hyb_1     22  1956      1044    912         402         372          1.489         3, 4
+hyb22-cadcce  sprat_fa_hyb_1     22  2022      1067    955         411         362          1.522         3, 6
+hyb22-ccaaae  sprat_fa_hyb_1     22  1914      1008    906         381         335          1.410         3, 4
+hyb22-ccaace  sprat_fa_hyb_1     22  1979      1031    949         396         326          1.465         3, 8
+hyb22-ccacae  sprat_fa_hyb_1     22  1953      1032    922         390         346          1.447         3, 4
+hyb22-ccacce  sprat_fa_hyb_1     22  2019      1054    964         405         337          1.501         3, 4
+hyb22-cccaae  sprat_fa_hyb_1     22  1950      1032    918         378         341          1.399         5, 4
+hyb22-cccace  sprat_fa_hyb_1     22  2016      1055    961         386         330          1.430         5, 10
+hyb22-ccccae  sprat_fa_hyb_1     22  1988      1055    933         386         351          1.432         3, 4
+hyb22-ccccce  sprat_fa_hyb_1     22  2054      1078    976         395         340          1.462         5, 8
+hyb22-ccdaae  sprat_fa_hyb_1     22  1960      1040    920         382         345          1.415         3, 4
+hyb22-ccdace  sprat_fa_hyb_1     22  2025      1062    962         390         334          1.445         5, 6
+hyb22-ccdcae  sprat_fa_hyb_1     22  1999      1063    935         390         355          1.447         3, 4
+hyb22-ccdcce  sprat_fa_hyb_1     22  2064      1086    978         399         345          1.476         3, 6
+hyb22-daaaae  sprat_fa_hyb_1     22  1889      994     895         380         350          1.408         3, 4
+hyb22-daaace  sprat_fa_hyb_1     22  1955      1017    939         396         341          1.465         3, 8
+hyb22-daacae  sprat_fa_hyb_1     22  1929      1018    911         390         362          1.446         3, 4
+hyb22-daacce  sprat_fa_hyb_1     22  1995      1040    955         406         353          1.502         3, 4
+hyb22-dacaae  sprat_fa_hyb_1     22  1924      1016    907         362         357          1.377         3, 4
+hyb22-dacace  sprat_fa_hyb_1     22  1991      1040    951         376         347          1.395         3, 10
+hyb22-daccae  sprat_fa_hyb_1     22  1963      1040    923         368         369          1.421         3, 4
+hyb22-daccce  sprat_fa_hyb_1     22  2030      1064    967         383         359          1.419         3, 8
+hyb22-dadaae  sprat_fa_hyb_1     22  1932      1023    909         358         361          1.393         3, 4
+hyb22-dadace  sprat_fa_hyb_1     22  1998      1046    952         366         351          1.355         3, 6
+hyb22-dadcae  sprat_fa_hyb_1     22  1972      1047    925         367         373          1.439         3, 4
+hyb22-dadcce  sprat_fa_hyb_1     22  2038      1070    968         374         363          1.401         3, 6
+hyb22-dcaaae  sprat_fa_hyb_1     22  1933      1014    919         382         336          1.415         3, 4
+hyb22-dcaace  sprat_fa_hyb_1     22  1998      1037    962         397         327          1.470         3, 8
+hyb22-dcacae  sprat_fa_hyb_1     22  1973      1038    935         392         347          1.451         3, 4
+hyb22-dcacce  sprat_fa_hyb_1     22  2038      1060    978         407         338          1.506         3, 8
+hyb22-dccaae  sprat_fa_hyb_1     22  1967      1037    931         363         342          1.343         3, 4
+hyb22-dccace  sprat_fa_hyb_1     22  2033      1060    974         377         331          1.397         3, 10
+hyb22-dcccae  sprat_fa_hyb_1     22  2007      1060    946         369         352          1.368         3, 4
+hyb22-dcccce  sprat_fa_hyb_1     22  2073      1083    989         383         341          1.420         3, 10
+hyb22-dcdaae  sprat_fa_hyb_1     22  1976      1043    933         343         346          1.333         3, 4
+hyb22-dcdace  sprat_fa_hyb_1     22  2040      1065    975         351         335          1.298         3, 10           chosen
+hyb22-dcdcae  sprat_fa_hyb_1     22  2015      1067    948         350         356          1.373         3, 4
+hyb22-dcdcce  sprat_fa_hyb_1     22  2080      1089    991         357         346          1.332         3, 6
+hyb22-caaaaf  sprat_fa_hyb_1     22  1898      1013    885         377         354          1.396         3, 4
+hyb22-caaacf  sprat_fa_hyb_1     22  1966      1037    929         392         345          1.453         3, 4
+hyb22-caacaf  sprat_fa_hyb_1     22  1938      1037    901         386         367          1.429         3, 4
+hyb22-caaccf  sprat_fa_hyb_1     22  2006      1061    945         401         358          1.486         3, 4
+hyb22-cadaaf  sprat_fa_hyb_1     22  1946      1046    900         389         366          1.441         3, 4
+hyb22-cadacf  sprat_fa_hyb_1     22  2014      1071    943         397         356          1.472         3, 6
+hyb22-cadcaf  sprat_fa_hyb_1     22  1986      1071    915         397         378          1.472         3, 4
+hyb22-cadccf  sprat_fa_hyb_1     22  2054      1095    958         406         368          1.503         3, 6
+hyb22-ccaaaf  sprat_fa_hyb_1     22  1942      1033    909         379         340          1.403         3, 4
+hyb22-ccaacf  sprat_fa_hyb_1     22  2009      1057    952         393         330          1.457         3, 4
+hyb22-ccacaf  sprat_fa_hyb_1     22  1982      1057    925         387         351          1.435         3, 4
+hyb22-ccaccf  sprat_fa_hyb_1     22  2048      1080    968         402         341          1.489         3, 4
+hyb22-ccdaaf  sprat_fa_hyb_1     22  1989      1066    924         378         349          1.401         3, 4
+hyb22-ccdacf  sprat_fa_hyb_1     22  2055      1090    966         386         339          1.431         5, 6
+hyb22-ccdcaf  sprat_fa_hyb_1     22  2029      1090    939         386         360          1.428         3, 4
+hyb22-ccdccf  sprat_fa_hyb_1     22  2095      1114    981         394         349          1.458         5, 6
+hyb22-daaaaf  sprat_fa_hyb_1     22  1917      1018    898         378         355          1.401         3, 4
+hyb22-daaacf  sprat_fa_hyb_1     22  1984      1042    942         393         346          1.457         3, 4
+hyb22-daacaf  sprat_fa_hyb_1     22  1958      1043    915         387         368          1.434         3, 4
+hyb22-daaccf  sprat_fa_hyb_1     22  2025      1067    958         402         359          1.490         3, 4
+hyb22-dadaaf  sprat_fa_hyb_1     22  1962      1049    913         355         367          1.414         3, 4
+hyb22-dadacf  sprat_fa_hyb_1     22  2029      1073    956         362         357          1.375         3, 6
+hyb22-dadcaf  sprat_fa_hyb_1     22  2002      1074    928         362         379          1.460         3, 4
+hyb22-dadccf  sprat_fa_hyb_1     22  2070      1098    972         369         369          1.421         3, 6
+hyb22-dcaaaf  sprat_fa_hyb_1     22  1961      1039    922         380         341          1.407         3, 4
+hyb22-dcaacf  sprat_fa_hyb_1     22  2027      1062    965         395         331          1.462         3, 8
+hyb22-dcacaf  sprat_fa_hyb_1     22  2001      1063    938         389         352          1.440         3, 4
+hyb22-dcaccf  sprat_fa_hyb_1     22  2068      1086    981         403         342          1.494         3, 8
+hyb22-dcdaaf  sprat_fa_hyb_1     22  2005      1069    936         340         350          1.350         3, 4
+hyb22-dcdacf  sprat_fa_hyb_1     22  2071      1092    978         347         340          1.309         3, 6
+hyb22-dcdcaf  sprat_fa_hyb_1     22  2045      1093    952         345         361          1.391         3, 4
+hyb22-dcdccf  sprat_fa_hyb_1     22  2111      1117    994         352         350          1.349         3, 6
+============  =================  ==  ========  ======  ==========  ==========  ===========  ============  ==============  ======

@@ -29,9 +29,12 @@ the generated sections of the datasheets from the committed Liberty.
 platform's power grid. `make review` runs the review benches in
 `benches/review`. `make study` runs the adder
 study at tt and `make study CORNER=ss` at the slow corner; CI runs the study
-only as sign-off's bench. `make sizing` runs the search that sized the adders
-(it takes about 40 minutes on 8 cores and is not part of CI), and `make deck`
-writes the study's sign-off deck again. `make block` places and routes the
+only as sign-off's bench. `make sizing` runs the layout-model search that sized the
+full adders, every batch of `doc/study.rst` (about 25 minutes on 8 cores, not
+part of CI); each candidate is drawn by its cell's recipe, its devices get
+the diffusion that the strips give them and its nets the wiring table of the
+floorplan (`cells/CELL/wiring.csv`, written by `python -m sprat.sizing
+--wiring CANDIDATE`). `make deck` writes the study's sign-off deck again. `make block` places and routes the
 block of `block/` beside kit cells with OpenROAD and streams its GDS
 (`block/README.md`).
 
@@ -39,13 +42,13 @@ block of `block/` beside kit cells with OpenROAD and streams its GDS
 
 The cells built so far are listed below; each folder under `cells/` holds the
 schematic, the cell record (`cell.toml`) and the datasheet. The areas are from
-`signoff run signoff/sprat.toml` at commit 71323ea.
+`signoff run signoff/sprat.toml` at commit d1b5a92.
 
 | Cell | Function | Transistors | Width (sites) | Area (um2) | Kit cells beside it |
 |------|----------|-------------|---------------|------------|---------------------|
 | sprat_mux2_tg_1 | Y = S ? D1 : D0 | 6 | 5 | 18.144 | sg13g2_mux2_1, 18.1 um2 |
 | sprat_xnor2_hyb_1 | Y = A xnor B | 8 | 7 | 25.402 | sg13g2_xnor2_1, 14.5 um2 |
-| sprat_fa_hyb_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 22 | 13 | 47.174 | kit composite adder, 50.8 um2 |
+| sprat_fa_hyb_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 22 | 14 | 50.803 | kit composite adder, 50.8 um2 |
 | sprat_fa_mirror_1 | as above | 28 | 10 | 36.288 | kit composite adder, 50.8 um2 |
 | sprat_ha_1 | S = A ^ B, CO = A & B | 16 | 10 | 36.288 | sg13g2_xor2_1 and sg13g2_and2_1, 23.6 um2 |
 
@@ -55,14 +58,15 @@ leaves and CO of sprat_fa_hyb_1 are pass-through outputs, driven through a
 transmission gate from an input pin, so those three cells are `dont_use` in
 Liberty. Every body is tied to its rail.
 
-The adders were sized on their schematics by the adder study
-(`doc/study.rst`), which also compares every cell with the kit cells it
-replaces. After extraction the hybrid adder spends 1.33 times the mirror
-adder's energy, and both full adders are slower than the kit composite
-(`make study` at commit 71323ea), so the library does not yet meet the target it
-is built for. These misses, and
-the cells and checks of the plan that are not built yet, are rows of
-`signoff/pending`, which CI prints.
+The full adders were sized by the adder study (`doc/study.rst`) on netlists
+that carry their layouts' diffusion and wiring, against the extracted kit
+composite, and the study compares every cell with the kit cells it
+replaces. After extraction the mirror adder meets the kit composite's delay
+at 0.66 of its energy, and the hybrid adder spends 1.07 times the mirror
+adder's energy at 1.29 times the kit composite's delay (`make study` at
+commit d1b5a92), so the library does not yet meet the target it is built
+for. These misses, with their causes, and the cells and checks of the plan
+that are not built yet, are rows of `signoff/pending`, which CI prints.
 
 ## 3. Sign-off
 

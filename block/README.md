@@ -90,15 +90,15 @@ Metal2, no instance is added and both commands say so.
 
 ## 4. Results
 
-The figures below are from `make block` at commit 71323ea.
+The figures below are from `make block` at commit d1b5a92.
 
 | Figure | Value |
 |--------|-------|
 | die | 100.80 um by 98.28 um |
 | core | 66.24 um by 60.48 um, 138 sites by 16 CoreSite rows |
-| instances | 24 placed by the design, 282 with fill |
-| cell area | 911 um2, 23 % of the core |
-| wirelength | 1437 um (Metal2 1028 um, Metal3 403 um, Metal4 4 um) |
+| instances | 26 placed by the design (the two stripe instances of sprat_fa_hyb_1 among them), 264 with fill |
+| cell area | 1016 um2, 25 % of the core |
+| wirelength | 1411 um (Metal2 875 um, Metal3 536 um) |
 | antennas | `check_antennas`: no net and no pin violation |
 
 The detailed router's violation count after each iteration was as listed
@@ -106,12 +106,13 @@ below.
 
 | Iteration | Violations |
 |-----------|------------|
-| 0 | 8 |
-| 1 | 4 |
-| 2 | 14 |
-| 3 (guide tiles) | 0 |
+| 0 | 9 |
+| 1 | 0 |
 
 `signoff run signoff/sprat.toml` streams nothing of its own: its `routed`
 item reads `build/block/sprat_block.odb` and `build/block/sprat_block.gds`,
-and at commit 71323ea it found every row cell as now drawn, no violation in
-the kit's DRC decks, and all 568 devices matched in LVS.
+and at commit d1b5a92 (`--only routed`) it found every row cell as now
+drawn, no violation in the kit's DRC decks, and all 612 devices matched in
+LVS. The block check found the VSS stacks at x = 30.88 um on both outer rails
+of `stripe_vss_sprat_fa_hyb_1` and the VDD stack at x = 68.68 um on the
+middle rail of `stripe_vdd_sprat_fa_hyb_1`.

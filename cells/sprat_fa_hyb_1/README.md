@@ -6,7 +6,7 @@ Circuit-based one-bit Full-Adder for Energy-Efficient DSP Applications"
 with the circuit of sprat_xnor2_hyb_1, selects the sum with a
 transmission-gate mux into an output inverter, and passes the carry through a
 second transmission-gate mux, CO = H ? A : CI. It has 22 transistors in
-13 sites.
+14 sites.
 
 ## 1. Function
 
@@ -55,66 +55,88 @@ which also select the carry mux (review case R-1).
 | sum mux and S inverter | MN6 to MP7, MN8, MP8 | S_N = CI ? H_N : H, S = !S_N |
 | carry mux | MN9, MP9, MN10, MP10 | CO = H ? A : CI |
 
-Every device is at L = 0.13 um and W = 0.15 um, except the S inverter (MN8
-0.42 um, MP8 0.64 um). These are the sizes of candidate hyb22-ae, the
-least-energy candidate of the sizing search whose worst delays on S and CO
-are no longer than the kit composite adder's. The study report
-(`doc/study.rst`) gives the search, the figures and the delay matrices.
+The device widths of each part are listed below; every device is at
+L = 0.13 um.
+
+| Part | NMOS W (um) | PMOS W (um) |
+|------|-------------|-------------|
+| A, B and CI inverters | 0.30 | 0.42 |
+| XNOR | 0.30 | 0.30 |
+| H_N inverter | 0.30 | 0.42 |
+| sum mux | 0.15 | 0.15 |
+| carry mux | 0.30 | 0.30 |
+| S inverter | 0.42 | 0.64 |
+
+These are the sizes of candidate hyb22-dcdace of the layout-model search.
+No candidate of that search reached the delay of the extracted kit composite
+adder, and this is the fastest of those that spend less energy than it. The
+study report (`doc/study.rst`, sections 3 and 4) gives the search, its
+frontier and the cause of the miss.
 
 ## 4. Layout
 
-The cell is 13 sites wide (6.24 um by 7.56 um, 47.174 um2), 2.14 um2 a
-transistor. The specification bounds it by the 50.8032 um2 of the kit
-composite adder, sg13g2_xor2_1 twice beside sg13g2_and2_1 and sg13g2_a21o_1.
-The diffusion strips are listed below, left to right; devices are named as in
-the schematic, and neighbours on one net share their contacted node.
+The cell is 14 sites wide (6.72 um by 7.56 um, 50.803 um2), 2.31 um2 a
+transistor, equal to the 50.8032 um2 bound of the kit composite adder,
+sg13g2_xor2_1 twice beside sg13g2_and2_1 and sg13g2_a21o_1. The diffusion
+strips are listed below, left to right; devices are named as in the
+schematic, and neighbours on one net share their contacted node.
 
 | Row | Band | Strips |
 |-----|------|--------|
-| lower | NMOS | MN8; MN4, MN0, MN3, MN2 on one strip; MN1 |
-| lower | PMOS | MP8; MP4, MP0, MP3, MP2 on one strip; MP1 |
-| upper | PMOS | MP6, MP7; MP5; MP10, MP9 |
-| upper | NMOS | MN6, MN7; MN5; MN10, MN9 |
+| lower | NMOS | MN6, MN7, MN4 on one strip; MN1 |
+| lower | PMOS | MP6, MP7, MP4 on one strip; MP1 |
+| upper | PMOS | MP8, MP5 on one strip; MP10, MP9, MP2, MP3, MP0 on one strip |
+| upper | NMOS | MN8, MN5 on one strip; MN10, MN9, MN2, MN3, MN0 on one strip |
 
-The lower row holds the S inverter, the H and A inverters sharing their
-drains with the XNOR, and the B inverter. The upper row holds the sum mux,
-the CI inverter and the carry mux. Each pair of transmission gates stands
-NMOS over PMOS on two gate columns. The select nets cross between the
-columns, one in poly and one in Metal1, and the middle node (H, S_N or CO)
-crosses them on a short poly jumper, so that node is drawn 0.22 um wider. S_N
-reaches the S inverter on a poly column through the middle rail. H, H_N and A
-run in Metal2 between the rows, and the LEF covers that Metal2 with an
-obstruction. The inner gate nets A_N, B_N, H, H_N, CI_N and S_N carry text
-labels on their Metal1.
+The upper row holds the S and CI inverters, then the carry mux and the XNOR
+sharing the A node, with the A inverter beside the XNOR's A_N node. The lower
+row holds the sum mux sharing its H_N node with the H_N inverter, and the B
+inverter. Each pair of transmission gates stands NMOS over PMOS on two gate
+columns. The select nets cross between the columns, one in poly and one in
+Metal1, and the middle node (H, S_N or CO) crosses them on a short poly
+jumper, so that node is drawn wider at gate width. Each pair takes its
+selects through the VDD rail in poly, straight from the inverter in the
+other row that makes them: the H_N inverter's gate is the carry mux's H
+column, the B inverter's gate the XNOR's B column and the CI inverter's gate
+the sum mux's CI column, and H_N, B_N and CI_N rise beside them. H leaves
+the XNOR in poly into the carry mux, and S_N leaves the sum mux in poly to
+the S inverter. Metal2 is used twice, each time inside one row and clear of
+the rail bands: H over the sum mux to its data node, and A over the XNOR to
+the A inverter's gate. The LEF covers it with an obstruction, and the block
+places the cell under a VSS and a VDD stripe. The recipe draws transmission
+gates up to 0.30 um and the inverters beside them up to 0.42 um of PMOS in
+the same 14 sites. The inner gate nets A_N, B_N, H, H_N, CI_N and S_N carry
+text labels on their Metal1.
 
 The pins are placed as listed below, with the antenna figures that the LEF
 carries.
 
 | Pin | Metal2 track x (um) | Gate area (um2) | Diffusion area (um2) |
 |-----|---------------------|-----------------|----------------------|
-| A | 5.76 | 0.039 | 0.402 |
-| B | 5.28 | 0.078 | |
-| CI | 3.84 | 0.078 | 0.201 |
-| S | 0.96 | | 0.3604 |
-| CO | 4.80 | | 0.354 |
+| A | 4.32 | 0.0936 | 0.390 |
+| B | 5.76 | 0.1716 | |
+| CI | 2.40 | 0.1326 | 0.204 |
+| S | 0.48 | | 0.3604 |
+| CO | 3.36 | | 0.396 |
 
 ## 5. Energy and delay
 
-After extraction the cell spends more energy than the mirror adder, so it
-misses the specification's target. The figures below are from `make study`
-at commit 71323ea (tt, every cell extracted, nine patterns with the drivers'
-share); `doc/study.rst` gives the bench, the matrices and the slow corner.
+After extraction the cell spends more energy than the mirror adder, and it is
+slower than the kit composite, so it misses the specification's energy and
+delay rows. The figures below are from `make study` at commit d1b5a92 (tt,
+every cell extracted, nine patterns with the drivers' share);
+`doc/study.rst` gives the bench, the matrices and the slow corner.
 
 | Cell | Total energy (fJ) | Worst S, CO (ps) | Glitches S, CO |
 |------|-------------------|------------------|----------------|
-| sprat_fa_hyb_1 | 2090 | 490, 426 | 8, 12 |
-| sprat_fa_mirror_1 | 1569 | 369, 245 | 0, 0 |
+| sprat_fa_hyb_1 | 2023 | 347, 332 | 3, 6 |
+| sprat_fa_mirror_1 | 1885 | 264, 180 | 0, 0 |
 | kit composite | 2847 | 270, 259 | 14, 4 |
 
-The ratio to the mirror adder is 1.332, against 0.976 on the schematics. The
-sizes were chosen on schematics, and in the layout H and H_N each carry about
-4 fF of wiring, which the 0.15 um devices and the drivers of A and CI charge
-through the open gates.
+The ratio to the mirror adder is 1.073 and the delay figure 1.287. The
+drivers of A and CI deliver 965 fJ through the open gates, against 596 fJ
+for the mirror adder, and CO waits on two transmission gates in series
+behind the A driver on its worst step.
 
 CO is a pass-through output, so the Liberty files mark the cell `dont_use`,
 and a block drives A and CI from restoring outputs.
@@ -122,60 +144,60 @@ and a block drives A and CI from restoring outputs.
 <!-- generated by python -m sprat.datasheet: begin -->
 ## 6. Characterisation
 
-The figures below are read from the Liberty files sprat_tt_1p20V_25C (1.20 V, 25 C) and sprat_ss_1p08V_125C (1.08 V, 125 C), called tt and ss in the tables. `make` wrote them with `python -m sprat.characterise` from the extracted netlists at commit 9e1908c.
+The figures below are read from the Liberty files sprat_tt_1p20V_25C (1.20 V, 25 C) and sprat_ss_1p08V_125C (1.08 V, 125 C), called tt and ss in the tables. `make` wrote them with `python -m sprat.characterise` from the extracted netlists at commit 54db91c.
 
 The input capacitance of each pin is listed below.
 
 | Pin | tt (fF) | ss (fF) |
 |-----|---------|---------|
-| A | 10.11 | 10.11 |
-| B | 1.99 | 1.96 |
-| CI | 4.13 | 4.15 |
+| A | 8.91 | 8.90 |
+| B | 3.27 | 3.20 |
+| CI | 4.94 | 4.93 |
 
 The leakage power at each input state is listed below.
 
 | A | B | CI | tt (pW) | ss (pW) |
 |---|---|----|---------|---------|
-| 0 | 0 | 0 | 77.5 | 539.8 |
-| 0 | 0 | 1 | 56.0 | 391.8 |
-| 0 | 1 | 0 | 51.5 | 384.5 |
-| 0 | 1 | 1 | 82.5 | 573.5 |
-| 1 | 0 | 0 | 57.3 | 412.9 |
-| 1 | 0 | 1 | 76.7 | 519.2 |
-| 1 | 1 | 0 | 81.2 | 552.8 |
-| 1 | 1 | 1 | 48.1 | 322.1 |
+| 0 | 0 | 0 | 149.5 | 875.2 |
+| 0 | 0 | 1 | 162.8 | 905.0 |
+| 0 | 1 | 0 | 125.7 | 753.2 |
+| 0 | 1 | 1 | 189.2 | 1086.5 |
+| 1 | 0 | 0 | 147.2 | 836.2 |
+| 1 | 0 | 1 | 167.8 | 943.8 |
+| 1 | 1 | 0 | 204.9 | 1155.2 |
+| 1 | 1 | 1 | 175.3 | 959.3 |
 
 The delay and output transition of every arc are listed below at 329.4 ps input transition and 11.47 fF load (4 x sg13g2_inv_1 pin A). Each figure is read from the arc's table for its slowest side state, the one without a when condition.
 
 | Arc | Output edge | tt delay (ps) | tt transition (ps) | ss delay (ps) | ss transition (ps) |
 |-----|-------------|---------------|--------------------|---------------|--------------------|
-| A to S | rise | 591.9 | 108.6 | 996.5 | 171.1 |
-| A to S | fall | 582.8 | 133.5 | 1001.5 | 229.5 |
-| B to S | rise | 574.4 | 108.5 | 966.4 | 171.0 |
-| B to S | fall | 615.7 | 110.1 | 1051.8 | 189.2 |
-| CI to S | rise | 339.6 | 109.2 | 521.9 | 174.0 |
-| CI to S | fall | 325.7 | 114.0 | 519.9 | 185.0 |
-| A to CO | rise | 436.2 | 247.7 | 713.1 | 453.0 |
-| A to CO | fall | 466.5 | 178.5 | 771.1 | 310.1 |
-| B to CO | rise | 473.2 | 247.7 | 807.7 | 453.2 |
-| B to CO | fall | 545.4 | 169.5 | 922.4 | 293.7 |
-| CI to CO | rise | 180.8 | 478.6 | 300.9 | 643.8 |
-| CI to CO | fall | 157.6 | 333.6 | 240.2 | 378.1 |
+| A to S | rise | 457.7 | 99.2 | 701.4 | 154.9 |
+| A to S | fall | 460.0 | 121.4 | 718.0 | 197.1 |
+| B to S | rise | 455.4 | 99.1 | 688.5 | 154.8 |
+| B to S | fall | 451.8 | 121.7 | 705.6 | 197.1 |
+| CI to S | rise | 286.9 | 102.3 | 431.3 | 162.6 |
+| CI to S | fall | 300.5 | 106.8 | 454.9 | 174.0 |
+| A to CO | rise | 365.6 | 189.0 | 518.5 | 308.0 |
+| A to CO | fall | 370.4 | 126.2 | 543.4 | 215.9 |
+| B to CO | rise | 376.9 | 189.3 | 580.8 | 308.5 |
+| B to CO | fall | 383.5 | 126.9 | 589.1 | 194.6 |
+| CI to CO | rise | 160.8 | 437.8 | 231.2 | 522.6 |
+| CI to CO | fall | 146.7 | 329.0 | 204.1 | 361.5 |
 
-Liberty does not model a pass-through input together with the cell that drives it. The delay through each pass-through input was therefore simulated on the extracted netlists behind one sg13g2_inv_1, whose input ramps in 329.4 ps, with 10, 100 and 300 fF on the output (tt, `python -m sprat.passthrough --corner tt` at commit 9e1908c). The other inputs were held at the side state that gave the greatest ratio of real to summed delay. The summed delay is the inverter's Liberty delay into the pin's Liberty capacitance plus this cell's Liberty delay at the inverter's output transition and the load. A design that drives these pins must allow for the ratio below.
+Liberty does not model a pass-through input together with the cell that drives it. The delay through each pass-through input was therefore simulated on the extracted netlists behind one sg13g2_inv_1, whose input ramps in 329.4 ps, with 10, 100 and 300 fF on the output (tt, `python -m sprat.passthrough --corner tt` at commit 54db91c). The other inputs were held at the side state that gave the greatest ratio of real to summed delay. The summed delay is the inverter's Liberty delay into the pin's Liberty capacitance plus this cell's Liberty delay at the inverter's output transition and the load. A design that drives these pins must allow for the ratio below.
 
 | Pin | Side state | Output edge | Load (fF) | Real (ps) | Summed (ps) | Real / summed |
 |-----|------------|-------------|-----------|-----------|-------------|---------------|
-| A | B=1 CI=0 | rise | 10 | 524.1 | 455.4 | 1.15 |
-| A | B=1 CI=0 | rise | 100 | 1565.3 | 1203.6 | 1.30 |
-| A | B=1 CI=0 | rise | 300 | 3894.2 | 2878.5 | 1.35 |
-| A | B=0 CI=1 | fall | 10 | 474.7 | 471.3 | 1.01 |
-| A | B=0 CI=1 | fall | 100 | 1208.4 | 1120.9 | 1.08 |
-| A | B=0 CI=1 | fall | 300 | 2726.6 | 2394.9 | 1.14 |
-| CI | A=1 B=0 | rise | 10 | 250.3 | 209.2 | 1.20 |
-| CI | A=1 B=0 | rise | 100 | 1228.9 | 1000.2 | 1.23 |
-| CI | A=1 B=0 | rise | 300 | 3280.3 | 2672.8 | 1.23 |
-| CI | A=1 B=0 | fall | 10 | 213.2 | 175.8 | 1.21 |
-| CI | A=1 B=0 | fall | 100 | 913.6 | 760.7 | 1.20 |
-| CI | A=1 B=0 | fall | 300 | 2435.4 | 2039.1 | 1.19 |
+| A | B=1 CI=0 | rise | 10 | 437.1 | 365.5 | 1.20 |
+| A | B=1 CI=0 | rise | 100 | 1336.2 | 951.9 | 1.40 |
+| A | B=1 CI=0 | rise | 300 | 3330.3 | 2249.4 | 1.48 |
+| A | B=0 CI=1 | fall | 10 | 375.4 | 374.8 | 1.00 |
+| A | B=0 CI=1 | fall | 100 | 948.1 | 834.4 | 1.14 |
+| A | B=0 CI=1 | fall | 300 | 2171.4 | 1756.3 | 1.24 |
+| CI | A=1 B=0 | rise | 10 | 239.5 | 188.8 | 1.27 |
+| CI | A=1 B=0 | rise | 100 | 1040.7 | 784.5 | 1.33 |
+| CI | A=1 B=0 | rise | 300 | 2760.3 | 2080.6 | 1.33 |
+| CI | A=1 B=0 | fall | 10 | 208.3 | 165.7 | 1.26 |
+| CI | A=1 B=0 | fall | 100 | 779.3 | 593.4 | 1.31 |
+| CI | A=1 B=0 | fall | 300 | 2005.1 | 1517.4 | 1.32 |
 <!-- generated by python -m sprat.datasheet: end -->

@@ -214,8 +214,30 @@ def on_grid(x, low=None, high=None):
 # Recipe
 # ------------------------------------------------------------------------------
 
+# widest devices the floorplan draws: a pair's PMOS must stay off the PAD_B
+# pad and its NMOS off the upper jumper pad, and an inverter beside a pair
+# keeps one contact row, as drawn and checked
+WIDEST = {
+    ("MN2", "MN3", "MN6", "MN7", "MN9", "MN10"): 0.30,
+    ("MP2", "MP3", "MP6", "MP7", "MP9", "MP10"): 0.30,
+    ("MN0", "MN1", "MN4", "MN5"): 0.42,
+    ("MP0", "MP1", "MP4", "MP5"): 0.42,
+    ("MN8",): 0.55,
+    ("MP8",): 0.84,
+}
+
+
+def widths_drawn(cell, devices):
+    for names, widest in WIDEST.items():
+        for name in names:
+            if devices[name].w > widest + 1e-9:
+                raise strip.StripError(f"{cell.name}: {name} is {devices[name].w} um wide, more than the "
+                                       f"{widest} um that the floorplan draws")
+
+
 def draw(cell):
     place = strip.Placer(cell)
+    widths_drawn(cell, place.devices)
     low, high = Row(cell, False), Row(cell, True)
 
     # row 1: S and CI inverters, sharing their supply node

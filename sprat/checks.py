@@ -341,11 +341,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.check == "rail-band":
         return rail_band_main(args)
+    return each_cell(args.cells,
+                     lambda cell: label_faults(Path("cells") / cell / f"{cell}.cdl",
+                                               args.build / "gds" / f"{cell}.gds", cell),
+                     "labels on their nets")
 
+
+def each_cell(cells, faults_of, clean):
+    """Prints each cell's faults, or that it is clean; 1 when any cell has a fault or cannot be read."""
     failed = False
-    for cell in args.cells:
+    for cell in cells:
         try:
-            faults = label_faults(Path("cells") / cell / f"{cell}.cdl", args.build / "gds" / f"{cell}.gds", cell)
+            faults = faults_of(cell)
         except CheckError as error:
             print(f"checks: {error}", file=sys.stderr)
             failed = True
@@ -353,7 +360,7 @@ def main(argv=None):
         for fault in faults:
             print(fault)
         if not faults:
-            print(f"{cell}: labels on their nets")
+            print(f"{cell}: {clean}")
         failed = failed or bool(faults)
     return 1 if failed else 0
 
@@ -367,21 +374,9 @@ def rail_band_main(args):
     if not args.cells:
         print("checks: no cell to check", file=sys.stderr)
         return 1
-
-    failed = False
-    for cell in args.cells:
-        try:
-            faults = rail_band_faults(args.build / "gds" / f"{cell}.gds", cell, band, rail_list)
-        except CheckError as error:
-            print(f"checks: {error}", file=sys.stderr)
-            failed = True
-            continue
-        for fault in faults:
-            print(fault)
-        if not faults:
-            print(f"{cell}: no Metal2 within {band:g} um of a rail")
-        failed = failed or bool(faults)
-    return 1 if failed else 0
+    return each_cell(args.cells,
+                     lambda cell: rail_band_faults(args.build / "gds" / f"{cell}.gds", cell, band, rail_list),
+                     f"no Metal2 within {band:g} um of a rail")
 
 
 if __name__ == "__main__":

@@ -18,18 +18,26 @@ def pdk_root():
     return Path(root)
 
 
-def kit_dir(kit=KIT):
-    path = pdk_root() / kit
+def _folder(root, name, what):
+    path = root / name
     if not path.is_dir():
-        raise KitError(f"process kit '{kit}' not found under {pdk_root()}")
+        raise KitError(f"{what} '{name}' not found under {root}")
     return path
+
+
+def _file(folder, relative, what):
+    path = folder / relative
+    if not path.is_file():
+        raise KitError(f"{what} file missing: {path}")
+    return path
+
+
+def kit_dir(kit=KIT):
+    return _folder(pdk_root(), kit, "process kit")
 
 
 def kit_file(relative, kit=KIT):
-    path = kit_dir(kit) / relative
-    if not path.is_file():
-        raise KitError(f"kit file missing: {path}")
-    return path
+    return _file(kit_dir(kit), relative, "kit")
 
 
 def stdcell_lef(kit=KIT):
@@ -57,17 +65,11 @@ def flow_home():
 
 
 def platform_dir(kit=KIT):
-    path = flow_home() / "platforms" / kit
-    if not path.is_dir():
-        raise KitError(f"platform '{kit}' not found under {flow_home() / 'platforms'}")
-    return path
+    return _folder(flow_home() / "platforms", kit, "platform")
 
 
 def platform_file(relative, kit=KIT):
-    path = platform_dir(kit) / relative
-    if not path.is_file():
-        raise KitError(f"platform file missing: {path}")
-    return path
+    return _file(platform_dir(kit), relative, "platform")
 
 
 def pdn_tcl(kit=KIT):

@@ -606,11 +606,12 @@ def main(argv=None):
     for item in args.add:
         net, _, value = item.partition("=")
         try:
-            added.append((net, float(value) * 1e-15))
+            farad = float(value) * 1e-15
         except ValueError:
             parser.error(f"--add takes NET=FF, not '{item}'")
-        if not net or args.mode != "layout":
-            parser.error(f"--add takes NET=FF in layout mode, not '{item}'")
+        if not net or not 0 < farad < 1e-12 or args.mode != "layout":
+            parser.error(f"--add takes NET=FF, a positive capacitance below 1000 fF, in layout mode, not '{item}'")
+        added.append((net, farad))
 
     try:
         if args.cdl:

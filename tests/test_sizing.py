@@ -210,7 +210,7 @@ def test_committed_schematic_is_the_chosen_candidate(cell):
 # Added capacitance and wiring tables
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("item", ["H", "H=much", "=1.0"])
+@pytest.mark.parametrize("item", ["H", "H=much", "=1.0", "H=-1", "H=0", "H=nan", "H=1000"])
 def test_garbled_added_capacitance_fails(item, capsys):
     with pytest.raises(SystemExit, match="2"):
         sizing.main(["--add", item])

@@ -16,6 +16,7 @@ G1_WIRE = 6.095            # G1 Metal1 from the a to the b column
 M_HIGH = 6.55              # upper pad of the M jumper
 M_EXIT = 5.62              # M out of the pair past the a column
 N_PAD, P_PAD = 6.93, 4.41  # first contact rows of the bands
+P_GATE_END = 4.08          # end of a PMOS gate's poly below the upper row's band
 JOG = 0.39                 # outer wires stand off the gate pads
 
 # least distance from a node to the gates beside it: the middle of each
@@ -48,7 +49,6 @@ class Row:
     def __init__(self, cell, upper):
         self.cell = cell
         self.upper = upper
-        self.n, self.p = ("n1", "p1") if upper else ("n0", "p0")
 
     def y(self, value):
         return value if self.upper else HEIGHT - value
@@ -121,8 +121,7 @@ def pair(place, upper, nodes, n_devices, p_devices, device=None, x=None, left=No
         raise strip.StripError(f"{NAME}: gates of {n_devices} do not line up")
     n_gates = planned[n_band]
     if left is not None:
-        offset = left - min(place.plan(band, 0.0, _items(own, devices))[0][0].x - strip.CONT / 2
-                            - strip.CONT_ACTIV - own[0][1] / 2
+        offset = left - min(strip.Strip(band, *place.plan(band, 0.0, _items(own, devices))).left
                             for band, own, devices in ((n_band, n_nodes, n_devices), (p_band, p_nodes, p_devices)))
     else:
         offset = x - dict((gate.device, gate.x) for gate in n_gates)[device]
@@ -137,14 +136,6 @@ def rails(cell, run, net):
         if node.net == net and node.contacted:
             x0, y0, x1, y1 = node.pad()
             cell.metal(x0, min(y0, rail), x1, max(y1, rail))
-
-
-def joined(row, n, p, net):
-    """Metal1 between the NMOS and PMOS contacts of a node."""
-    top, bottom = n.node(net), p.node(net)
-    x = top.x
-    row.wire("metal1", 0.16, (x, P_PAD), (x, N_PAD))
-    return x
 
 
 def spacing(cell, what, left, right, least):
@@ -262,7 +253,6 @@ def draw(cell):
     place.check_all_placed()
 
     # risers clear of the Activ they pass
-    least = HALF + POLY_ACTIV
     for what, x, left_edge, right_edge in (
             ("S_N riser", s_col, None, b1n.left),
             ("CI_N riser", sb, t1n.right, t2n.left),
@@ -295,9 +285,9 @@ def draw(cell):
 
     # S_N rises from the sum's exit in row 0 to the S inverter, CI falls from
     # its inverter to the sum's a column, CI_N falls to the sum's b column
-    through(cell, s_col, 4.26 - 0.18, M_EXIT - HALF)
-    through(cell, sa, 4.26 - 0.18, 4.26 - 0.18)
-    through(cell, sb, CI_N_Y, 4.26 - 0.18)
+    through(cell, s_col, P_GATE_END, M_EXIT - HALF)
+    through(cell, sa, P_GATE_END, P_GATE_END)
+    through(cell, sb, CI_N_Y, P_GATE_END)
 
     # ------------------------------------------------------------------------------
     # Row 1: carry mux, XNOR and A inverter
@@ -334,14 +324,13 @@ def draw(cell):
     high.via(col5, A_Y)
     high.metal(col5 - LANDING[0], A_Y - 0.215, col5 + LANDING[0], A_Y + 0.215)
     high.wire("metal2", 0.20, (a_node, A_Y), (col5, A_Y))
-    a_n = t2n.node("A_N").x
     cell.text("A_N", col4 + JOG, 5.8)
 
     # H and H_N fall to row 0, B_N and B rise from it
-    through(cell, h_col, 4.26 - 0.18, 4.26 - 0.18)
+    through(cell, h_col, P_GATE_END, P_GATE_END)
     through(cell, col2, P_PAD, H_N_Y)
     through(cell, col3, P_PAD, B_N_Y)
-    through(cell, col4, P_PAD, 4.26 - 0.18)
+    through(cell, col4, P_PAD, P_GATE_END)
 
     # ------------------------------------------------------------------------------
     # Row 0: sum mux and H_N inverter
@@ -370,6 +359,7 @@ def draw(cell):
     low.wire("metal1", 0.16, (b_n, B_N_Y), (col3, B_N_Y))
     low.contact(col3, B_N_Y, (0.05, 0.0))
     cell.text("B_N", b_n, HEIGHT - 6.3)
+
     # B pin on a stub right of its column, clear of B_N
     b_pin = on_grid(col4 + B_STUB)
     low.box("gatpoly", col4, B_Y - HALF, b_pin, B_Y + HALF)

@@ -155,6 +155,9 @@ class Placer:
             if {left, right} != device.channel:
                 raise StripError(f"{self.cell.name}: {device.name} joins {sorted(device.channel)}, "
                                  f"placed between {left} and {right}")
+            if abs(device.l - GATE) > 1e-9:
+                raise StripError(f"{self.cell.name}: {device.name} has L {device.l:g} um, and strips draw "
+                                 f"gates of {GATE:g} um only")
             width = round(device.w / count, 3)
             if width > SPAN[kind] + 1e-9:
                 raise StripError(f"{self.cell.name}: {device.name} is {width} um wide, more than the band")

@@ -213,3 +213,11 @@ def test_records_agree_with_schematics_and_sign_off():
         _, directions = lef.pin_directions(path, record.name)
         assert sorted(port for port, kind in directions.items() if kind == "O") == sorted(record.outputs)
         assert sorted(port for port, kind in directions.items() if kind == "I") == sorted(record.inputs)
+
+
+def test_gate_length_other_than_drawn_fails(tmp_path):
+    path = tmp_path / "tcell.cdl"
+    path.write_text(CDL.replace("w=0.15u l=0.13u", "w=0.15u l=0.15u", 1))
+    placer = strip.Placer(layout.CellLayout("tcell", 8, {}), path)
+    with pytest.raises(strip.StripError, match="MN0 has L 0.15 um"):
+        placer.strip("n0", 0.0, ["Y", "MN0", "VSS"])

@@ -5,9 +5,11 @@ sprat adder study
 The adder study measures the energy and delay of the sprat adders and leaves
 beside the kit cells that they replace. It repeats the test bench of the
 hybrid-adder paper (section III) with the kit's own cells around the cell
-under test, sized the three central adders on their schematics, and now runs
-their extracted layouts. Its adder deck is the sign-off bench ``study``,
-which prints ``energy_ratio`` for the specification row ``hybrid_energy``.
+under test. It sized the half adder on its schematic and the two full adders
+on a model of their layouts, and it runs every cell as extracted from its
+layout. Its adder deck is the sign-off bench ``study``, which prints
+``energy_ratio``, ``hybrid_delay_ratio`` and ``mirror_delay_ratio`` for the
+specification rows ``hybrid_energy``, ``hybrid_delay`` and ``mirror_delay``.
 
 1. Bench
 ========
@@ -58,6 +60,11 @@ The figures are defined in the table below.
        the truth table changes the output (32 of 56 for each adder output)
    * - worst delay
      - the largest entry of a delay matrix
+   * - delay figure
+     - the larger of the adder's worst S over the kit composite's worst S and
+       its worst CO over the kit composite's worst CO, in the same run;
+       ``hybrid_delay_ratio`` and ``mirror_delay_ratio`` are those of the
+       hybrid and the mirror adder
    * - glitch
      - one pair of 50 % crossings of an output within one vector beyond the
        crossings that the truth table needs, over the patterns and the Euler
@@ -78,7 +85,8 @@ cell. The kit half adder is sg13g2_xor2_1 beside sg13g2_and2_1.
 2. Sizing search
 ================
 
-The search runs a fixed list of 207 candidates through the bench at tt, each
+The first search, which sized sprat_ha_1 and the first drawings of the full
+adders, runs a fixed list of 207 candidates through the bench at tt, each
 in a deck of its own with schematic netlists for the candidate and the kit
 composites and extracted netlists for the driver and load inverters. Each
 adder takes its least-energy candidate whose worst delays on S and on CO are

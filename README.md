@@ -30,7 +30,7 @@ platform's power grid. `make review` runs the review benches in
 `benches/review`. `make study` runs the adder
 study at tt and `make study CORNER=ss` at the slow corner; CI runs the study
 only as sign-off's bench. `make sizing` runs the layout-model search that sized the
-full adders, every batch of `doc/study.rst` (about 25 minutes on 8 cores, not
+full adders, every batch of `doc/study.rst` (about 30 minutes on 8 cores, not
 part of CI); each candidate is drawn by its cell's recipe, its devices get
 the diffusion that the strips give them and its nets the wiring table of the
 floorplan (`cells/CELL/wiring.csv`, written by `python -m sprat.sizing

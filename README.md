@@ -116,14 +116,15 @@ at the kit's middle slew (329.4 ps) and four sg13g2_inv_1 inputs of load
 
 The cost of a corner is given below. It is the sum of the seconds of every
 ngspice run, which the characteriser keeps in its results, from `bash .ci/run`
-in a clean clone at commit 9e1908c on 8 cores, where the stage took 226 s.
-Under `taskset -c 0,1` the same stage took 949 s, within the 20 minutes that
-the CI budget gives characterisation on 2 cores.
+in a clean clone at commit e69900c under `taskset -c 0,1`, where the stage
+took 601 s. On 8 cores (commit 1d91f07) the same stage took 270 s, and the
+runs' own seconds added up to 1.7 times as much, because eight runs at once
+slow each other down.
 
 | Corner | ngspice runs | Transients | Core-minutes |
 |--------|--------------|------------|--------------|
-| tt | 226 | 3,772 | 16.3 |
-| ss | 223 | 3,625 | 13.2 |
+| tt | 231 | 4,017 | 11.1 |
+| ss | 227 | 3,821 | 8.9 |
 
 ## 5. Tools
 

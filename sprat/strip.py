@@ -111,27 +111,13 @@ class Placer:
         wider to leave room for wiring between its gates. A device "MP0/2"
         is one of two equal fingers.
         """
-        kind, edge, direction = BANDS.get(band, (None, None, None))
         nodes, gates = self.plan(band, x0, items)
         for item in items[1::2]:
             self._finger(item)
-        self._draw(kind, edge, direction, nodes, gates)
+        self._draw(*BANDS[band], nodes, gates)
         placed = Strip(band, nodes, gates)
         self.cell.strips.append(placed)
         return placed
-
-    def offset(self, band, items, device):
-        """x of a device's gate in a strip that starts at 0, without drawing it."""
-        nodes, gates = self.plan(band, 0.0, items)
-        for gate in gates:
-            if gate.device == device:
-                return gate.x
-        raise StripError(f"{self.cell.name}: no device {device} in {items}")
-
-    def extent(self, band, items):
-        """Width of a strip, from its left Activ edge to its right one."""
-        nodes, gates = self.plan(band, 0.0, items)
-        return Strip(band, nodes, gates).right
 
     def plan(self, band, x0, items):
         """Nodes and gates of a strip, placed but not drawn."""

@@ -2,6 +2,7 @@
 # sizing.py: candidate adders and the least-energy search
 # ------------------------------------------------------------------------------
 import argparse
+import itertools
 import json
 import os
 import sys
@@ -389,18 +390,11 @@ def mirror_batch(batch, carries, sums, outs):
             for carry in carries for total in sums for out in outs]
 
 
-def hybrid_batch(batch, invs, xnors, hs, sums, carries, outs):
-    found = []
-    for inv in invs:
-        for xnor_level in xnors:
-            for h in hs:
-                for total in sums:
-                    for carry in carries:
-                        for out in outs:
-                            levels = (inv, xnor_level, h, total, carry, out)
-                            sizes = tuple(zip(HYBRID_GROUPS + ("out",), (LEVELS[level] for level in levels)))
-                            found.append(Candidate("hyb22-" + "".join(levels), "hyb22", sizes, batch))
-    return found
+def hybrid_batch(batch, *levels_of_groups):
+    """Every combination of the levels given for inv, xnor, h, sum, carry and out, in that order."""
+    return [Candidate("hyb22-" + "".join(levels), "hyb22",
+                      tuple(zip(HYBRID_GROUPS + ("out",), (LEVELS[level] for level in levels))), batch)
+            for levels in itertools.product(*levels_of_groups)]
 
 
 def layout_candidates():

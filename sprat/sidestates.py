@@ -1,0 +1,414 @@
+# ------------------------------------------------------------------------------
+# sidestates.py: default Liberty tables against every side state
+# ------------------------------------------------------------------------------
+import argparse
+import csv
+import itertools
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from sprat import corners, libread, records, spice, verilog
+
+# bound of the specification: within 5 % or 2 ps of ngspice
+SHARE = 0.05
+FLOOR = 2e-12
+
+EDGE_START = 50e-12
+WINDOW_SPAN = 3            # stop time after the ramp, in table delay plus transition
+WINDOW_PAD = 200e-12
+STEP_MIN = 1e-12
+STEP_MAX = 50e-12
+TRANSITION_SHARE = 1 / 30
+SETTLED = 0.1              # share of VDD from its rail that the output must end within
+
+EDGES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+FIELDS = ("tin", "tout", "tlow", "thigh", "vend")
+POINT_LINE = re.compile(r"^point\s+(\S+)(.*)$")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
+
+
+class SideStateError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Arcs of the Liberty
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Liberty thresholds in share of VDD, and the slew derate."""
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    upper_rise: float
+    lower_fall: float
+    upper_fall: float
+    derate: float
+
+    @classmethod
+    def of(cls, library):
+        def share(name):
+            value = library.number(name)
+            if not 0 < value < 100:
+                raise SideStateError(f"{library.path}: {name} is {value}, not a share between 0 and 100 %")
+            return value / 100
+
+        derate = library.number("slew_derate_from_library")
+        if not 0 < derate <= 1:
+            raise SideStateError(f"{library.path}: slew_derate_from_library is {derate}")
+        found = cls(share("input_threshold_pct_rise"), share("input_threshold_pct_fall"),
+                    share("output_threshold_pct_rise"), share("output_threshold_pct_fall"),
+                    share("slew_lower_threshold_pct_rise"), share("slew_upper_threshold_pct_rise"),
+                    share("slew_lower_threshold_pct_fall"), share("slew_upper_threshold_pct_fall"), derate)
+        if found.lower_rise >= found.upper_rise or found.lower_fall >= found.upper_fall:
+            raise SideStateError(f"{library.path}: a lower slew threshold is not below its upper one")
+        return found
+
+    def ramp(self, transition, rise):
+        """Full 0 to 100 % time of a straight input ramp with this table transition."""
+        lower, upper = (self.lower_rise, self.upper_rise) if rise else (self.lower_fall, self.upper_fall)
+        return transition / self.derate / (upper - lower)
+
+
+@dataclass(frozen=True)
+class State:
+    side: tuple            # ((pin, level), ...)
+    positive: bool
+
+    def label(self):
+        return "_".join(f"{pin}{level}" for pin, level in self.side) or "none"
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One timing group without a condition, with the side states that sensitise it."""
+    cell: str
+    pin: str
+    output: str
+    states: tuple
+    timing: object
+
+
+def side_states(function, inputs, pin, where):
+    tree = verilog.parse(function, where)
+    others = [other for other in inputs if other != pin]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        values = dict(zip(others, levels))
+        low = verilog.evaluate(tree, {**values, pin: 0})
+        high = verilog.evaluate(tree, {**values, pin: 1})
+        if low != high:
+            states.append(State(tuple(zip(others, levels)), bool(high)))
+    return tuple(states)
+
+
+def default_arcs(cell):
+    """Every combinational timing group of a cell that has no `when`."""
+    inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
+    found = []
+    for output, pin in cell.pins.items():
+        if pin.direction != "output":
+            continue
+        for timing in pin.timings:
+            if timing.kind != "combinational" or timing.when is not None:
+                continue
+            if not pin.function:
+                raise SideStateError(f"{cell.where}: pin {output} has timing but no function")
+            if timing.related_pin not in inputs:
+                raise SideStateError(f"{timing.where}: related pin {timing.related_pin} is no input")
+            for table in (name for pair in EDGES.values() for name in pair):
+                timing.table(table).slew_by_load()
+            states = side_states(pin.function, inputs, timing.related_pin, f"{cell.where}: pin {output}")
+            if not states:
+                raise SideStateError(f"{timing.where}: {output} does not depend on {timing.related_pin}")
+            found.append(Arc(cell.name, timing.related_pin, output, states, timing))
+    if not found:
+        raise SideStateError(f"{cell.where}: no timing group without a condition")
+    return found
+
+
+def checked_points(table):
+    """Rows and columns of the first, middle and last index of a table."""
+    rows = sorted({0, len(table.index_1) // 2, len(table.index_1) - 1})
+    columns = sorted({0, len(table.index_2) // 2, len(table.index_2) - 1})
+    return [(row, column) for row in rows for column in columns]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def subckt_ports(netlist, cell):
+    for name, ports in SUBCKT.findall(netlist):
+        if name == cell:
+            return ports.split()
+    raise SideStateError(f"the netlist has no subcircuit {cell}")
+
+
+def deck(arc, state, rise, points, ports, vdd, thresholds, header, netlist):
+    """One ngspice run over points [(i, j, slew s, load F, stop s, step s)] of an arc and state."""
+    input_rise = rise == state.positive
+    low, high = (0.0, vdd) if input_rise else (vdd, 0.0)
+    into, out = ("rise" if input_rise else "fall"), ("rise" if rise else "fall")
+    level_in = thresholds.input_rise if input_rise else thresholds.input_fall
+    level_out = thresholds.output_rise if rise else thresholds.output_fall
+    lower, upper = (thresholds.lower_rise, thresholds.upper_rise) if rise else \
+        (thresholds.lower_fall, thresholds.upper_fall)
+    nodes = " ".join("0" if port == "VSS" else port for port in ports)
+
+    lines = [f"sprat side states: {arc.cell} {arc.pin} to {arc.output} {out}, {state.label()}",
+             f".include {header}", f".include {netlist}",
+             f"Vdd VDD 0 {vdd:.6g}",
+             *(f"V{pin} {pin} 0 {vdd * level:.6g}" for pin, level in state.side),
+             f"V{arc.pin} {arc.pin} 0 pulse({low:.6g} {high:.6g} {EDGE_START:.6g} 1e-10 1e-10 1 2)",
+             f"C{arc.output} {arc.output} 0 1e-15",
+             f"Xdut {nodes} {arc.cell}", ".control"]
+    for i, j, slew, load, stop, step in points:
+        ramp = thresholds.ramp(slew, input_rise)
+        lines += [f"alter @V{arc.pin}[pulse] = [ {low:.6g} {high:.6g} {EDGE_START:.6g} {ramp:.6g} {ramp:.6g} 1 2 ]",
+                  f"alter C{arc.output} = {load:.6g}",
+                  f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                  f"meas tran tin when v({arc.pin})={vdd * level_in:.6g} {into}=1",
+                  f"meas tran tout when v({arc.output})={vdd * level_out:.6g} {out}=last",
+                  f"meas tran tlow when v({arc.output})={vdd * (lower if rise else upper):.6g} {out}=last",
+                  f"meas tran thigh when v({arc.output})={vdd * (upper if rise else lower):.6g} {out}=last",
+                  f"let vend = v({arc.output})[length(time) - 1]",
+                  f'echo "point {i},{j} ' + " ".join(f"$&{field}" for field in FIELDS) + '"',
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def window(slew, delay, transition, thresholds):
+    """Stop time and largest step of a point, from the table's own figures."""
+    ramp = max(thresholds.ramp(slew, True), thresholds.ramp(slew, False))
+    stop = EDGE_START + ramp + WINDOW_SPAN * (delay + transition) + WINDOW_PAD
+    step = min(STEP_MAX, max(STEP_MIN, transition * TRANSITION_SHARE))
+    return stop, step
+
+
+def run_points(arc, rise, wanted, thresholds):
+    """(i, j, slew s, load F, stop s, step s) of the wanted points of an arc's output edge."""
+    delay_table, transition_table = (arc.timing.table(name) for name in EDGES["rise" if rise else "fall"])
+    points = []
+    for i, j in wanted:
+        slew, load = delay_table.index_1[i], delay_table.index_2[j]
+        stop, step = window(slew * 1e-9, delay_table.values[i][j] * 1e-9,
+                            transition_table.lookup(slew, load) * 1e-9, thresholds)
+        points.append((i, j, slew * 1e-9, load * 1e-12, stop, step))
+    return tuple(points)
+
+
+def parse_points(output, tags, label):
+    found = {}
+    for line in output.splitlines():
+        match = POINT_LINE.match(line.strip())
+        if not match:
+            continue
+        tag, rest = match.groups()
+        if tag in found:
+            raise SideStateError(f"{label}: point {tag} printed twice")
+        try:
+            values = [float(field) for field in rest.split()]
+        except ValueError:
+            raise SideStateError(f"{label}: point {tag} has a value that is not a number: '{rest.strip()}'") from None
+        if len(values) != len(FIELDS) or not all(math.isfinite(value) for value in values):
+            raise SideStateError(f"{label}: point {tag} has {rest.strip() or 'no values'} "
+                                 f"(a measurement fell outside its window)")
+        found[tag] = dict(zip(FIELDS, values))
+    missing = [tag for tag in tags if tag not in found]
+    if missing:
+        raise SideStateError(f"{label}: no line for point {', '.join(missing)}")
+    unexpected = sorted(set(found) - set(tags))
+    if unexpected:
+        raise SideStateError(f"{label}: unexpected point {', '.join(unexpected)}")
+    return found
+
+
+def edge(values, vdd, rise, thresholds, label):
+    """Delay and transition of one point; the output must end at its rail."""
+    rail = vdd if rise else 0.0
+    if abs(values["vend"] - rail) > SETTLED * vdd:
+        raise SideStateError(f"{label}: the output ends at {values['vend']:.4g} V, not within "
+                             f"{SETTLED:.0%} of VDD of {rail:.4g} V")
+    return {"delay": values["tout"] - values["tin"],
+            "transition": abs(values["thigh"] - values["tlow"]) * thresholds.derate}
+
+
+# ------------------------------------------------------------------------------
+# Judgement
+# ------------------------------------------------------------------------------
+
+def miss(table, simulated):
+    """Error of a table value over the bound, 1 at the bound itself."""
+    return abs(table - simulated) / max(SHARE * abs(simulated), FLOOR)
+
+
+def judge(table_delay, table_transition, states):
+    """Misses of one point's delay and transition against its slowest side state.
+
+    states maps a label to its simulated {"delay", "transition"}. The delay is
+    judged against the slowest state. States whose delay lies within the bound
+    of the slowest are all slowest within the specification's accuracy, so the
+    transition may be that of any of them, and the nearest is taken.
+    """
+    if not states:
+        raise SideStateError("no side state to judge against")
+    slowest = max(sorted(states), key=lambda label: states[label]["delay"])
+    worst = states[slowest]["delay"]
+    near = [label for label in sorted(states) if miss(states[label]["delay"], worst) <= 1]
+    transition_state = min(near, key=lambda label: miss(table_transition, states[label]["transition"]))
+    return {"slowest": slowest, "delay": worst, "delay_miss": miss(table_delay, worst),
+            "transition_state": transition_state,
+            "transition": states[transition_state]["transition"],
+            "transition_miss": miss(table_transition, states[transition_state]["transition"])}
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def run_arc(job):
+    arc, state, rise, points, ports, setup = job
+    vdd, thresholds, header, netlist, folder = setup
+    edge_name = "rise" if rise else "fall"
+    name = f"{arc.cell}/{arc.pin}_{arc.output}_{edge_name}_{state.label()}"
+    label = f"side states {name}"
+    text = deck(arc, state, rise, points, ports, vdd, thresholds, header, netlist)
+    try:
+        run_folder = spice.prepare(Path(folder) / name)
+        (run_folder / "run.sp").write_text(text)
+        output = spice.run("run.sp", run_folder, label)
+    except spice.SpiceError as error:
+        raise SideStateError(str(error)) from None
+    tags = [f"{i},{j}" for i, j, *_ in points]
+    found = parse_points(output, tags, label)
+    return {(i, j): edge(found[f"{i},{j}"], vdd, rise, thresholds, f"{label} point {i},{j}")
+            for i, j, *_ in points}
+
+
+def bench(library, netlist_path, header_path, vdd, folder, workers=1):
+    """Rows of every default table at its checked points, each judged against all side states."""
+    thresholds = Thresholds.of(library)
+    netlist = Path(netlist_path).read_text()
+    setup = (vdd, thresholds, str(Path(header_path).resolve()), str(Path(netlist_path).resolve()), folder)
+
+    jobs = []
+    for cell in library.cells.values():
+        ports = subckt_ports(netlist, cell.name)
+        for arc in default_arcs(cell):
+            for rise in (True, False):
+                delay_table = arc.timing.table(EDGES["rise" if rise else "fall"][0])
+                points = run_points(arc, rise, checked_points(delay_table), thresholds)
+                for state in arc.states:
+                    jobs.append((arc, state, rise, points, ports, setup))
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(run_arc, jobs))
+
+    simulated = {}
+    for (arc, state, rise, points, *_), result in zip(jobs, results):
+        key = (arc.cell, arc.pin, arc.output, rise)
+        simulated.setdefault(key, (arc, rise, {}))[2][state.label()] = result
+
+    rows = []
+    for arc, rise, states in simulated.values():
+        delay_table, transition_table = (arc.timing.table(name) for name in EDGES["rise" if rise else "fall"])
+        for i, j in checked_points(delay_table):
+            figures = judge(delay_table.values[i][j] * 1e-9,
+                            transition_table.lookup(delay_table.index_1[i], delay_table.index_2[j]) * 1e-9,
+                            {label: result[(i, j)] for label, result in states.items()})
+            rows.append({"cell": arc.cell, "pin": arc.pin, "output": arc.output,
+                         "edge": "rise" if rise else "fall",
+                         "slew_ps": delay_table.index_1[i] * 1e3, "load_ff": delay_table.index_2[j] * 1e3,
+                         "table_delay_ps": delay_table.values[i][j] * 1e3,
+                         "delay_ps": figures["delay"] * 1e12, "slowest": figures["slowest"],
+                         "delay_miss": figures["delay_miss"],
+                         "table_transition_ps": transition_table.lookup(delay_table.index_1[i],
+                                                                        delay_table.index_2[j]) * 1e3,
+                         "transition_ps": figures["transition"] * 1e12,
+                         "transition_state": figures["transition_state"],
+                         "transition_miss": figures["transition_miss"],
+                         "states": " ".join(f"{label}:{result[(i, j)]['delay'] * 1e12:.1f}"
+                                            for label, result in sorted(states.items()))})
+    return rows
+
+
+def figures(rows, cells):
+    """Worst miss of each cell and of the library, and the count of entries past the bound."""
+    if not rows:
+        raise SideStateError("no table entry was judged")
+    found = {}
+    for cell in cells:
+        own = [max(row["delay_miss"], row["transition_miss"]) for row in rows if row["cell"] == cell]
+        if not own:
+            raise SideStateError(f"no table entry of {cell} was judged")
+        found[f"{cell}_worst_miss"] = max(own)
+    found["worst_miss"] = max(found.values())
+    found["misses"] = sum((row["delay_miss"] > 1) + (row["transition_miss"] > 1) for row in rows)
+    return found
+
+
+def write_rows(rows, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.4g}" if isinstance(value, float) else value
+                             for key, value in row.items()})
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sprat.sidestates",
+                                     description="Default Liberty tables against every side state "
+                                                 "(a signoff command bench; reads SIGNOFF_* by default)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--lib", help="Liberty file (default: the corner's, from the limits file)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--out", type=Path, default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+
+    try:
+        for name, value in (("corner", args.corner), ("netlist", args.netlist),
+                            ("header", args.header), ("out", args.out)):
+            if not value:
+                raise SideStateError(f"no {name}: give --{name} or run under signoff")
+        corner = corners.get(args.corner)
+        vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", corner.vdd))
+        if abs(vdd - corner.vdd) > 1e-9:
+            raise SideStateError(f"VDD {vdd} differs from corner {corner.name}'s {corner.vdd}")
+        library = libread.read(args.lib or corner.lib)
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        spice.find_ngspice()
+        rows = bench(library, args.netlist, args.header, vdd, out / "runs", spice.workers())
+        write_rows(rows, out / "side_states.csv")
+        found = figures(rows, list(library.cells))
+    except (SideStateError, libread.LibertyError, corners.CornerError, records.RecordError,
+            spice.SpiceError, OSError) as error:
+        print(f"sidestates: {error}", file=sys.stderr)
+        return 1
+
+    worst = max(rows, key=lambda row: max(row["delay_miss"], row["transition_miss"]))
+    print(f"worst entry: {worst['cell']} {worst['pin']} to {worst['output']} {worst['edge']} at "
+          f"{worst['slew_ps']:.1f} ps and {worst['load_ff']:.2f} fF: delay {worst['table_delay_ps']:.1f} ps "
+          f"against {worst['delay_ps']:.1f} ps ({worst['slowest']}), transition "
+          f"{worst['table_transition_ps']:.1f} ps against {worst['transition_ps']:.1f} ps "
+          f"({worst['transition_state']})")
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -5,8 +5,8 @@ sprat design review table
 This table follows every finding of the plan's design review (DR-1 to DR-8),
 every case of the second review of the plan (R-1 to R-4), every finding of
 the review of the plan's changes after the first cells (DR-9 to DR-13) and
-every finding of the review after the adder layouts (DR-14 to DR-18) into
-the project: the failing case, its severity, the fix or the reason for none, and
+every finding of the review after the adder layouts (DR-14 to DR-18) and
+each finding of the project's own benches (B-1) into the project: the failing case, its severity, the fix or the reason for none, and
 the test, run or part of the plan that covers it. Rows whose part is not built
 yet are also rows of ``signoff/pending``.
 
@@ -310,7 +310,28 @@ drawn and extracted, and checked by the reviewer with the built project.
        garbled figures; ``tests/test_sizing.py`` holds the search to it
        with a candidate whose CO alone is past the kit's.
 
-5. Figure checks
+5. Findings of the project's benches
+====================================
+
+The finding below was shown by a bench of the project before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B-1
+     - sprat_xnor2_hyb_1 B to Y fall, tt, 2507 ps, 64.8 fF: the table held
+       A = 1, where A = 0 is 13 % slower.
+     - high
+     - Every side state is swept on the full grid.
+     - Row ``side_states``.
+
+6. Figure checks
 ================
 
 The review's figures were compared once with a second source by the slow tests

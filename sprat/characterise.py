@@ -498,12 +498,6 @@ def differs(fast, slow):
     return slow - fast > max(STATE_SHARE * slow, STATE_TIME)
 
 
-def slowest_states(probe, output_rise, grid):
-    """Side states that are the slowest at some probe point."""
-    runs = probe[output_rise]
-    return sorted({max(sorted(runs), key=lambda label: runs[label][point]["delay"]) for point in grid.probe})
-
-
 def fastest_state(probe, output_rise, grid):
     """Side state with the least delay summed over the probe points relative to the slowest."""
     runs = probe[output_rise]
@@ -520,16 +514,9 @@ def probe_jobs(arc):
     return [(arc, state, output_rise) for state in arc.states for output_rise in (True, False)]
 
 
-def sweep_jobs(arc, probe, grid):
-    """Full grids of the slowest candidates, and 3 x 3 grids of the fastest state where it differs."""
-    jobs = []
-    for output_rise in (True, False):
-        for label in slowest_states(probe, output_rise, grid):
-            jobs.append((arc, label, output_rise, tuple(grid.every)))
-    for label in conditional_states(probe, grid):
-        for output_rise in (True, False):
-            jobs.append((arc, label, output_rise, tuple(grid.corners_and_middle)))
-    return jobs
+def sweep_jobs(arc):
+    """Full grids of every side state at both output edges."""
+    return [(arc, state.label(), output_rise) for state in arc.states for output_rise in (True, False)]
 
 
 def conditional_states(probe, grid):
@@ -546,24 +533,24 @@ def conditional_states(probe, grid):
 
 
 def arc_result(arc, probe, sweeps, grid):
+    """Default tables from the slowest of every side state at each point, and the `when` tables."""
     states = {state.label(): state for state in arc.states}
     default = {}
     for output_rise in (True, False):
-        candidates = {label: sweeps[(label, output_rise, len(grid.every))]
-                      for label in slowest_states(probe, output_rise, grid)}
         table = {}
         for point in grid.every:
-            label = max(sorted(candidates), key=lambda name: candidates[name][point]["delay"])
-            table[point] = dict(candidates[label][point], state=label)
+            label = max(sorted(states), key=lambda name: sweeps[(name, output_rise)][point]["delay"])
+            table[point] = dict(sweeps[(label, output_rise)][point], state=label)
         default["rise" if output_rise else "fall"] = table
 
     whens = []
-    count = len(grid.corners_and_middle)
     for label in conditional_states(probe, grid):
         state = states[label]
+        edges = {("rise" if output_rise else "fall"): {point: sweeps[(label, output_rise)][point]
+                                                       for point in grid.corners_and_middle}
+                 for output_rise in (True, False)}
         whens.append({"state": label, "when": state.when(), "sdf_cond": state.sdf_cond(),
-                      "sense": "positive_unate" if state.positive else "negative_unate",
-                      "rise": sweeps[(label, True, count)], "fall": sweeps[(label, False, count)]})
+                      "sense": "positive_unate" if state.positive else "negative_unate", **edges})
 
     return {"pin": arc.pin, "output": arc.output, "sense": arc.sense,
             "probe": {("rise" if rise else "fall"): probe[rise] for rise in (True, False)},
@@ -613,9 +600,9 @@ def characterise(cells, corner, grid, netlists, build=BUILD, ngspice="ngspice", 
     for name, arc, label, output_rise, result in run(probe_one, jobs):
         probes.setdefault((name, arc), {True: {}, False: {}})[output_rise][label] = result
 
-    # full and conditional grids, windows sized from the probe
+    # full grids of every state, windows sized from the probe
     def sweep_one(job):
-        name, (arc, label, output_rise, points) = job
+        name, (arc, label, output_rise) = job
         probe = probes[(name, arc)]
         seen = probe[output_rise][label]
         settle = along_load([(grid.loads[j], seen[(i, j)]["settle"]) for i, j in grid.probe])
@@ -623,14 +610,13 @@ def characterise(cells, corner, grid, netlists, build=BUILD, ngspice="ngspice", 
         window = lambda i, j: grid_window(grid.slews[i], settle(grid.loads[j]))
         step = lambda i, j: grid_step(slew(grid.loads[j]))
         state = next(state for state in arc.states if state.label() == label)
-        result = runners[name].sweep(arc, state, state.input_edge(output_rise), list(points), window, step)
-        return name, arc, label, output_rise, len(points), result
+        result = runners[name].sweep(arc, state, state.input_edge(output_rise), grid.every, window, step)
+        return name, arc, label, output_rise, result
 
-    jobs = [(name, job) for name, found in cell_arcs.items() for arc in found
-            for job in sweep_jobs(arc, probes[(name, arc)], grid)]
+    jobs = [(name, job) for name, found in cell_arcs.items() for arc in found for job in sweep_jobs(arc)]
     sweeps = {}
-    for name, arc, label, output_rise, count, result in run(sweep_one, jobs):
-        sweeps.setdefault((name, arc), {})[(label, output_rise, count)] = result
+    for name, arc, label, output_rise, result in run(sweep_one, jobs):
+        sweeps.setdefault((name, arc), {})[(label, output_rise)] = result
 
     # pin capacitance
     pin_jobs = [(record.name, pin) for record in cells for pin in record.inputs]

@@ -64,16 +64,18 @@ def probe_of(delays):
 
 
 @pytest.mark.parametrize("slow, fast", [("B0_CI1", "B1_CI0"), ("B1_CI0", "B0_CI1")])
-def test_slowest_and_fastest_state_in_both_orders(slow, fast):
+def test_fastest_state_in_both_orders(slow, fast):
     probe = probe_of({slow: [30e-12, 200e-12, 900e-12], fast: [20e-12, 150e-12, 700e-12]})
-    assert characterise.slowest_states(probe, True, GRID) == [slow]
     assert characterise.fastest_state(probe, True, GRID) == fast
     assert characterise.conditional_states(probe, GRID) == [fast]
 
 
-def test_each_state_slowest_somewhere_is_swept():
-    probe = probe_of({"D00_D11": [45e-12, 299e-12, 1236e-12], "D01_D10": [25e-12, 296e-12, 1468e-12]})
-    assert characterise.slowest_states(probe, True, GRID) == ["D00_D11", "D01_D10"]
+def test_every_state_is_swept_at_both_edges():
+    record = records.load("sprat_fa_hyb_1", CELLS)
+    for arc in characterise.arcs(record):
+        jobs = characterise.sweep_jobs(arc)
+        assert sorted((label, rise) for _, label, rise in jobs) == sorted(
+            (state.label(), rise) for state in arc.states for rise in (True, False))
 
 
 def test_states_within_the_tolerance_get_no_condition():
@@ -92,25 +94,56 @@ def test_two_picosecond_floor_holds_at_short_delays():
     assert characterise.differs(17.9e-12, 20e-12)
 
 
+def full_sweep(scale, slow_point=None, factor=1.0):
+    """Delays that grow with both indices, scaled, and once more at one point."""
+    return {point: {"delay": scale * (factor if point == slow_point else 1.0) * (1 + point[0] + point[1]) * 1e-12,
+                    "slew": scale * 1e-12}
+            for point in GRID.every}
+
+
 @pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
 def test_default_table_takes_the_pointwise_worst(first, second):
     record = records.load("sprat_mux2_tg_1", CELLS)
     arc = next(arc for arc in characterise.arcs(record) if arc.pin == "S")
     probe = probe_of({"D00_D11": [45e-12, 299e-12, 1236e-12], "D01_D10": [25e-12, 296e-12, 1468e-12]})
-
-    def sweep(scale):
-        return {point: {"delay": scale * (1 + point[0] + point[1]) * 1e-12, "slew": scale * 1e-12}
-                for point in GRID.every}
-
-    sweeps = {(label, rise, len(GRID.every)): sweep(scale)
+    sweeps = {(label, rise): full_sweep(scale)
               for label, scale in (("D00_D11", first), ("D01_D10", second)) for rise in (True, False)}
-    sweeps.update({(label, rise, 9): sweep(1.0) for label in characterise.conditional_states(probe, GRID)
-                   for rise in (True, False)})
     result = characterise.arc_result(arc, probe, sweeps, GRID)
     worst = "D00_D11" if first > second else "D01_D10"
     for point in GRID.every:
         assert result["default"]["rise"][point]["state"] == worst
         assert result["default"]["rise"][point]["delay"] == pytest.approx(max(first, second) * (1 + sum(point)) * 1e-12)
+
+
+@pytest.mark.parametrize("label, other", [("A0", "A1"), ("A1", "A0")])
+def test_state_slowest_only_off_the_probe_diagonal_sets_its_point(label, other):
+    # the XNOR's B to Y case: one state is slowest only at the last slew and middle load
+    record = records.load("sprat_xnor2_hyb_1", CELLS)
+    arc = next(arc for arc in characterise.arcs(record) if arc.pin == "B")
+    probe = probe_of({label: [20e-12, 150e-12, 700e-12], other: [30e-12, 200e-12, 900e-12]})
+    sweeps = {(label, rise): full_sweep(0.9, (6, 3), 1.2) for rise in (True, False)}
+    sweeps.update({(other, rise): full_sweep(1.0) for rise in (True, False)})
+    result = characterise.arc_result(arc, probe, sweeps, GRID)
+    for edge in ("rise", "fall"):
+        table = result["default"][edge]
+        assert table[(6, 3)]["state"] == label
+        assert table[(6, 3)]["delay"] == pytest.approx(0.9 * 1.2 * 10e-12)
+        assert table[(6, 3)]["slew"] == pytest.approx(0.9e-12)
+        assert {table[point]["state"] for point in GRID.every if point != (6, 3)} == {other}
+
+
+def test_when_table_holds_the_fastest_state_on_three_by_three():
+    record = records.load("sprat_xnor2_hyb_1", CELLS)
+    arc = next(arc for arc in characterise.arcs(record) if arc.pin == "B")
+    probe = probe_of({"A0": [20e-12, 150e-12, 700e-12], "A1": [30e-12, 200e-12, 900e-12]})
+    sweeps = {(label, rise): full_sweep(scale) for label, scale in (("A0", 0.5), ("A1", 1.0))
+              for rise in (True, False)}
+    result = characterise.arc_result(arc, probe, sweeps, GRID)
+    assert [when["state"] for when in result["when"]] == ["A0"]
+    for edge in ("rise", "fall"):
+        table = result["when"][0][edge]
+        assert sorted(table) == GRID.corners_and_middle
+        assert all(table[point]["delay"] == pytest.approx(0.5 * (1 + sum(point)) * 1e-12) for point in table)
 
 
 # ------------------------------------------------------------------------------

@@ -202,3 +202,43 @@ def test_output_off_its_rail_fails():
     with pytest.raises(sidestates.SideStateError, match="ends at 1.07 V"):
         sidestates.edge(dict(values, vend=1.07), 1.2, True, thresholds, "test")
     assert sidestates.edge(dict(values, vend=1.09), 1.2, True, thresholds, "test")["delay"] == pytest.approx(1e-10)
+
+
+# ------------------------------------------------------------------------------
+# Against the characteriser's own runs
+# ------------------------------------------------------------------------------
+
+def test_slowest_state_against_the_characteriser():
+    """The XNOR's B to Y fall at the first and the last slew into 64.8 fF,
+    simulated by this bench and by the characteriser, agree on the slowest
+    state, its delay and its transition."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the bench cannot run")
+    corner = corners.get("tt")
+    results = ROOT / "build" / "characterise" / "tt" / "sprat_xnor2_hyb_1.json"
+    netlist = ROOT / "build" / "extracted" / "sprat_xnor2_hyb_1.spice"
+    for path in (results, netlist):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run make first")
+    default = json.loads(results.read_text())
+    (arc_results,) = [arc for arc in default["arcs"] if arc["pin"] == "B"]
+
+    RUNS.mkdir(parents=True, exist_ok=True)
+    header = RUNS / "header.spice"
+    header.write_text(corner.header())
+    lib = libread.read(ROOT / corner.lib)
+    (arc,) = [arc for arc in sidestates.default_arcs(lib.cell("sprat_xnor2_hyb_1")) if arc.pin == "B"]
+    thresholds = sidestates.Thresholds.of(lib)
+    points = sidestates.run_points(arc, False, [(0, 3), (6, 3)], thresholds)
+    setup = (corner.vdd, thresholds, str(header), str(netlist), RUNS)
+    ports = sidestates.subckt_ports(netlist.read_text(), "sprat_xnor2_hyb_1")
+    simulated = {state.label(): sidestates.run_arc((arc, state, False, tuple(points), ports, setup))
+                 for state in arc.states}
+
+    for i, j, *_ in points:
+        expected = arc_results["default"]["fall"][f"{i},{j}"]
+        found = sidestates.judge(0, 0, {label: result[(i, j)] for label, result in simulated.items()})
+        assert found["slowest"] == expected["state"]
+        assert found["delay"] == pytest.approx(expected["delay"], rel=0.01, abs=0.5e-12)
+        assert simulated[found["slowest"]][(i, j)]["transition"] == pytest.approx(expected["slew"], rel=0.01,
+                                                                                   abs=0.5e-12)

@@ -12,7 +12,7 @@ module sprat_fa_mirror_1 (A, B, CI, S, CO);
   assign CO = (A & B) | (A & CI) | (B & CI);
 
   specify
-    (A  => S)  = (0.361, 0.355);
+    (A  => S)  = (0.361, 0.356);
     (B  => S)  = (0.369, 0.363);
     (CI => S)  = (0.364, 0.350);
     (A  => CO) = (0.272, 0.264);

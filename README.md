@@ -95,9 +95,10 @@ The method is summarised in the table below.
 | Item | Method |
 |------|--------|
 | arcs | every input to every output that its function lets it change, with each side state that sensitises it |
-| side states | each is probed at the first, middle and last index points, both output edges |
-| table without `when` | 7 x 7, the worst delay at each point over the side states that were slowest at some probe point |
-| table under `when` | 3 x 3 (first, middle and last indices), the fastest side state, where it is faster than the slowest by more than 5 % and 2 ps at some probe point (review case R-2) |
+| probe | every side state at both output edges, at three points on the grid's diagonal (first slew and load, middle slew and load, last slew and load), to size the stop time and time step of its sweep and to pick the `when` state |
+| sweep | every side state at both output edges on the full 7 x 7 grid |
+| table without `when` | 7 x 7, at each point the delay of the slowest side state and that state's transition |
+| table under `when` | 3 x 3 (first, middle and last indices) from the fastest side state's sweep, where that state is faster than the slowest by more than 5 % and 2 ps at some probe point (review case R-2) |
 | timing sense | `non_unate` where the side states give both senses |
 | input | straight ramp, 0 to 100 % in the slew over 0.6 |
 | thresholds | 50 % for delay, 20 and 80 % for slew |
@@ -107,6 +108,13 @@ The method is summarised in the table below.
 | pin capacitance | charge from the pin's source over VDD at the first slew, every output at the first load, each edge averaged over the side states |
 | leakage | power from every source at the operating point of each input state |
 | internal energy | energy from VDD less leakage over the window, and less C VDD^2 on a rising output where the supply energy grows with the load at least half as fast as C VDD^2 does |
+
+The bench `side_states` (`python -m sprat.sidestates`), which `signoff run`
+runs at tt and ss, checks the tables without `when` against every side state.
+It simulates each state on the extracted netlist at the first, middle and last
+index of both axes, and the row `side_states` holds each delay within 5 % or
+2 ps of the slowest state. Each transition must lie within the same bound of
+a state whose delay is within the bound of the slowest.
 
 The supply energy of a pass-through output hardly grows with its load,
 because the input pin charges it, so no C VDD^2 is taken off there. The

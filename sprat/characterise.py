@@ -179,22 +179,28 @@ class Arc:
         return "non_unate"
 
 
+def sensitising_states(tree, inputs, pin):
+    """Levels of the other inputs under which a parsed function follows pin, with its sense."""
+    others = [other for other in inputs if other != pin]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        values = dict(zip(others, levels))
+        low = verilog.evaluate(tree, {**values, pin: 0})
+        high = verilog.evaluate(tree, {**values, pin: 1})
+        if low != high:
+            states.append(State(tuple(zip(others, levels)), bool(high)))
+    return tuple(states)
+
+
 def arcs(record):
     """Every input to output arc with the side states that sensitise it."""
     found = []
     for output in record.outputs:
         tree = verilog.parse(record.function[output], f"cells/{record.name}/cell.toml: function of {output}")
         for pin in record.inputs:
-            others = [other for other in record.inputs if other != pin]
-            states = []
-            for levels in itertools.product((0, 1), repeat=len(others)):
-                values = dict(zip(others, levels))
-                low = verilog.evaluate(tree, {**values, pin: 0})
-                high = verilog.evaluate(tree, {**values, pin: 1})
-                if low != high:
-                    states.append(State(tuple(zip(others, levels)), bool(high)))
+            states = sensitising_states(tree, record.inputs, pin)
             if states:
-                found.append(Arc(pin, output, tuple(states)))
+                found.append(Arc(pin, output, states))
     return found
 
 

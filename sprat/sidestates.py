@@ -3,8 +3,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import csv
-import itertools
-import math
 import os
 import re
 import sys
@@ -12,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from sprat import corners, libread, records, spice, verilog
+from sprat import characterise, corners, libread, records, spice, verilog
 
 # bound of the specification: within 5 % or 2 ps of ngspice
 SHARE = 0.05
@@ -28,7 +26,6 @@ SETTLED = 0.1              # share of VDD from its rail that the output must end
 
 EDGES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 FIELDS = ("tin", "tout", "tlow", "thigh", "vend")
-POINT_LINE = re.compile(r"^point\s+(\S+)(.*)$")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
 
 
@@ -79,15 +76,6 @@ class Thresholds:
 
 
 @dataclass(frozen=True)
-class State:
-    side: tuple            # ((pin, level), ...)
-    positive: bool
-
-    def label(self):
-        return "_".join(f"{pin}{level}" for pin, level in self.side) or "none"
-
-
-@dataclass(frozen=True)
 class Arc:
     """One timing group without a condition, with the side states that sensitise it."""
     cell: str
@@ -95,19 +83,6 @@ class Arc:
     output: str
     states: tuple
     timing: object
-
-
-def side_states(function, inputs, pin, where):
-    tree = verilog.parse(function, where)
-    others = [other for other in inputs if other != pin]
-    states = []
-    for levels in itertools.product((0, 1), repeat=len(others)):
-        values = dict(zip(others, levels))
-        low = verilog.evaluate(tree, {**values, pin: 0})
-        high = verilog.evaluate(tree, {**values, pin: 1})
-        if low != high:
-            states.append(State(tuple(zip(others, levels)), bool(high)))
-    return tuple(states)
 
 
 def default_arcs(cell):
@@ -126,7 +101,8 @@ def default_arcs(cell):
                 raise SideStateError(f"{timing.where}: related pin {timing.related_pin} is no input")
             for table in (name for pair in EDGES.values() for name in pair):
                 timing.table(table).slew_by_load()
-            states = side_states(pin.function, inputs, timing.related_pin, f"{cell.where}: pin {output}")
+            tree = verilog.parse(pin.function, f"{cell.where}: pin {output}")
+            states = characterise.sensitising_states(tree, inputs, timing.related_pin)
             if not states:
                 raise SideStateError(f"{timing.where}: {output} does not depend on {timing.related_pin}")
             found.append(Arc(cell.name, timing.related_pin, output, states, timing))
@@ -208,29 +184,12 @@ def run_points(arc, rise, wanted, thresholds):
 
 
 def parse_points(output, tags, label):
-    found = {}
-    for line in output.splitlines():
-        match = POINT_LINE.match(line.strip())
-        if not match:
-            continue
-        tag, rest = match.groups()
-        if tag in found:
-            raise SideStateError(f"{label}: point {tag} printed twice")
-        try:
-            values = [float(field) for field in rest.split()]
-        except ValueError:
-            raise SideStateError(f"{label}: point {tag} has a value that is not a number: '{rest.strip()}'") from None
-        if len(values) != len(FIELDS) or not all(math.isfinite(value) for value in values):
-            raise SideStateError(f"{label}: point {tag} has {rest.strip() or 'no values'} "
-                                 f"(a measurement fell outside its window)")
-        found[tag] = dict(zip(FIELDS, values))
-    missing = [tag for tag in tags if tag not in found]
-    if missing:
-        raise SideStateError(f"{label}: no line for point {', '.join(missing)}")
-    unexpected = sorted(set(found) - set(tags))
-    if unexpected:
-        raise SideStateError(f"{label}: unexpected point {', '.join(unexpected)}")
-    return found
+    """{tag: {field: value}} of the tagged point lines, each tag exactly once and complete."""
+    try:
+        found = characterise.parse_points(output, tags, len(FIELDS), label)
+    except characterise.CharacteriseError as error:
+        raise SideStateError(str(error)) from None
+    return {tag: dict(zip(FIELDS, values)) for tag, values in found.items()}
 
 
 def edge(values, vdd, rise, thresholds, label):

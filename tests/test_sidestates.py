@@ -186,7 +186,7 @@ def test_every_point_answers():
 @pytest.mark.parametrize("text, problem", [
     ("point 0,0 1 2 3 4\n", "fell outside its window"),
     ("point 0,0 1 2 x 4 1.2\n", "not a number"),
-    ("point 0,0 1 2 3 4 nan\n", "fell outside its window"),
+    ("point 0,0 1 2 3 4 nan\n", "not finite"),
     ("point 0,0 1 2 3 4 1.2\npoint 0,0 1 2 3 4 1.2\n", "printed twice"),
     ("", "no line for point 0,0"),
     ("point 0,0 1 2 3 4 1.2\npoint 0,1 1 2 3 4 1.2\n", "unexpected point 0,1")])

@@ -175,6 +175,34 @@ def test_netlist_without_the_cell_fails():
 
 
 # ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def test_command_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert sidestates.main([]) == 1
+    assert "no corner" in capsys.readouterr().err
+
+
+def test_command_with_a_missing_liberty_fails(tmp_path, capsys):
+    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
+    netlist.write_text(".subckt xnor A B Y VDD VSS\n.ends\n")
+    header.write_text("* header\n")
+    code = sidestates.main(["--corner", "tt", "--lib", str(tmp_path / "nokit.lib"), "--netlist", str(netlist),
+                            "--header", str(header), "--out", str(tmp_path / "out")])
+    assert code == 1
+    assert "cannot read Liberty" in capsys.readouterr().err
+
+
+def test_command_with_a_wrong_supply_fails(tmp_path, capsys):
+    code = sidestates.main(["--corner", "tt", "--vdd", "1.08", "--netlist", "x", "--header", "y",
+                            "--out", str(tmp_path)])
+    assert code == 1
+    assert "differs from corner tt" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
 # Point lines
 # ------------------------------------------------------------------------------
 

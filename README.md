@@ -124,15 +124,20 @@ at the kit's middle slew (329.4 ps) and four sg13g2_inv_1 inputs of load
 
 The cost of a corner is given below. It is the sum of the seconds of every
 ngspice run, which the characteriser keeps in its results, from `bash .ci/run`
-in a clean clone at commit e69900c under `taskset -c 0,1`, where the stage
-took 601 s. On 8 cores (commit 1d91f07) the same stage took 270 s, and the
-runs' own seconds added up to 1.7 times as much, because eight runs at once
-slow each other down.
+in a clean clone at commit c5f796d under `taskset -c 0,1`, where the stage
+took 1215 s. On 8 cores `make` took 323 s for the same stage at commit
+9c9e043, and there the runs' own seconds added up to 22.7 core-minutes at tt
+and 19.6 at ss.
 
 | Corner | ngspice runs | Transients | Core-minutes |
 |--------|--------------|------------|--------------|
-| tt | 231 | 4,017 | 11.1 |
-| ss | 227 | 3,821 | 8.9 |
+| tt | 226 | 5,452 | 20.5 |
+| ss | 226 | 5,452 | 19.8 |
+
+The full adders take most of it, 1,884 transients each a corner
+(sprat_fa_mirror_1 9.7 and sprat_fa_hyb_1 6.3 core-minutes at tt). In the
+same CI run the bench `side_states` took 303 s at tt and 237 s at ss inside
+`signoff run`.
 
 ## 5. Tools
 

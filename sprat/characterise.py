@@ -515,14 +515,9 @@ def fastest_state(probe, output_rise, grid):
     return min(sorted(runs), key=share)
 
 
-def probe_jobs(arc):
-    """Every side state of an arc at both output edges."""
+def state_jobs(arc):
+    """Every side state of an arc at both output edges, for the probe and for the full grid."""
     return [(arc, state, output_rise) for state in arc.states for output_rise in (True, False)]
-
-
-def sweep_jobs(arc):
-    """Full grids of every side state at both output edges."""
-    return [(arc, state.label(), output_rise) for state in arc.states for output_rise in (True, False)]
 
 
 def conditional_states(probe, grid):
@@ -601,25 +596,24 @@ def characterise(cells, corner, grid, netlists, build=BUILD, ngspice="ngspice", 
         result = runners[name].sweep(arc, state, state.input_edge(output_rise), grid.probe, window, step)
         return name, arc, state.label(), output_rise, result
 
-    jobs = [(name, job) for name, found in cell_arcs.items() for arc in found for job in probe_jobs(arc)]
+    jobs = [(name, job) for name, found in cell_arcs.items() for arc in found for job in state_jobs(arc)]
     probes = {}
     for name, arc, label, output_rise, result in run(probe_one, jobs):
         probes.setdefault((name, arc), {True: {}, False: {}})[output_rise][label] = result
 
     # full grids of every state, windows sized from the probe
     def sweep_one(job):
-        name, (arc, label, output_rise) = job
-        probe = probes[(name, arc)]
-        seen = probe[output_rise][label]
+        name, (arc, state, output_rise) = job
+        label = state.label()
+        seen = probes[(name, arc)][output_rise][label]
         settle = along_load([(grid.loads[j], seen[(i, j)]["settle"]) for i, j in grid.probe])
         slew = along_load([(grid.loads[j], seen[(i, j)]["slew"]) for i, j in grid.probe])
         window = lambda i, j: grid_window(grid.slews[i], settle(grid.loads[j]))
         step = lambda i, j: grid_step(slew(grid.loads[j]))
-        state = next(state for state in arc.states if state.label() == label)
         result = runners[name].sweep(arc, state, state.input_edge(output_rise), grid.every, window, step)
         return name, arc, label, output_rise, result
 
-    jobs = [(name, job) for name, found in cell_arcs.items() for arc in found for job in sweep_jobs(arc)]
+    jobs = [(name, job) for name, found in cell_arcs.items() for arc in found for job in state_jobs(arc)]
     sweeps = {}
     for name, arc, label, output_rise, result in run(sweep_one, jobs):
         sweeps.setdefault((name, arc), {})[(label, output_rise)] = result

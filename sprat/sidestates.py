@@ -113,9 +113,7 @@ def default_arcs(cell):
 
 def checked_points(table):
     """Rows and columns of the first, middle and last index of a table."""
-    rows = sorted({0, len(table.index_1) // 2, len(table.index_1) - 1})
-    columns = sorted({0, len(table.index_2) // 2, len(table.index_2) - 1})
-    return [(row, column) for row in rows for column in columns]
+    return characterise.Grid(table.index_1, table.index_2).corners_and_middle
 
 
 # ------------------------------------------------------------------------------
@@ -171,14 +169,21 @@ def window(slew, delay, transition, thresholds):
     return stop, step
 
 
-def run_points(arc, rise, wanted, thresholds):
-    """(i, j, slew s, load F, stop s, step s) of the wanted points of an arc's output edge."""
+def table_entries(arc, rise, wanted):
+    """(i, j, slew ns, load pF, delay ns, transition ns) of the wanted points of an arc's output edge."""
     delay_table, transition_table = (arc.timing.table(name) for name in EDGES["rise" if rise else "fall"])
-    points = []
+    entries = []
     for i, j in wanted:
         slew, load = delay_table.index_1[i], delay_table.index_2[j]
-        stop, step = window(slew * 1e-9, delay_table.values[i][j] * 1e-9,
-                            transition_table.lookup(slew, load) * 1e-9, thresholds)
+        entries.append((i, j, slew, load, delay_table.values[i][j], transition_table.lookup(slew, load)))
+    return tuple(entries)
+
+
+def run_points(entries, thresholds):
+    """(i, j, slew s, load F, stop s, step s) of table entries, windows sized from the table."""
+    points = []
+    for i, j, slew, load, delay, transition in entries:
+        stop, step = window(slew * 1e-9, delay * 1e-9, transition * 1e-9, thresholds)
         points.append((i, j, slew * 1e-9, load * 1e-12, stop, step))
     return tuple(points)
 
@@ -260,13 +265,15 @@ def bench(library, netlist_path, header_path, vdd, folder, workers=1):
     netlist = Path(netlist_path).read_text()
     setup = (vdd, thresholds, str(Path(header_path).resolve()), str(Path(netlist_path).resolve()), folder)
 
-    jobs = []
+    jobs, entries = [], {}
     for cell in library.cells.values():
         ports = subckt_ports(netlist, cell.name)
         for arc in default_arcs(cell):
             for rise in (True, False):
                 delay_table = arc.timing.table(EDGES["rise" if rise else "fall"][0])
-                points = run_points(arc, rise, checked_points(delay_table), thresholds)
+                found = table_entries(arc, rise, checked_points(delay_table))
+                entries[(arc.cell, arc.pin, arc.output, rise)] = (arc, rise, found)
+                points = run_points(found, thresholds)
                 for state in arc.states:
                     jobs.append((arc, state, rise, points, ports, setup))
 
@@ -274,25 +281,22 @@ def bench(library, netlist_path, header_path, vdd, folder, workers=1):
         results = list(pool.map(run_arc, jobs))
 
     simulated = {}
-    for (arc, state, rise, points, *_), result in zip(jobs, results):
-        key = (arc.cell, arc.pin, arc.output, rise)
-        simulated.setdefault(key, (arc, rise, {}))[2][state.label()] = result
+    for (arc, state, rise, *_), result in zip(jobs, results):
+        simulated.setdefault((arc.cell, arc.pin, arc.output, rise), {})[state.label()] = result
 
     rows = []
-    for arc, rise, states in simulated.values():
-        delay_table, transition_table = (arc.timing.table(name) for name in EDGES["rise" if rise else "fall"])
-        for i, j in checked_points(delay_table):
-            figures = judge(delay_table.values[i][j] * 1e-9,
-                            transition_table.lookup(delay_table.index_1[i], delay_table.index_2[j]) * 1e-9,
+    for key, (arc, rise, found) in entries.items():
+        states = simulated[key]
+        for i, j, slew, load, delay, transition in found:
+            figures = judge(delay * 1e-9, transition * 1e-9,
                             {label: result[(i, j)] for label, result in states.items()})
             rows.append({"cell": arc.cell, "pin": arc.pin, "output": arc.output,
                          "edge": "rise" if rise else "fall",
-                         "slew_ps": delay_table.index_1[i] * 1e3, "load_ff": delay_table.index_2[j] * 1e3,
-                         "table_delay_ps": delay_table.values[i][j] * 1e3,
+                         "slew_ps": slew * 1e3, "load_ff": load * 1e3,
+                         "table_delay_ps": delay * 1e3,
                          "delay_ps": figures["delay"] * 1e12, "slowest": figures["slowest"],
                          "delay_miss": figures["delay_miss"],
-                         "table_transition_ps": transition_table.lookup(delay_table.index_1[i],
-                                                                        delay_table.index_2[j]) * 1e3,
+                         "table_transition_ps": transition * 1e3,
                          "transition_ps": figures["transition"] * 1e12,
                          "transition_state": figures["transition_state"],
                          "transition_miss": figures["transition_miss"],

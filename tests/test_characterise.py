@@ -73,8 +73,8 @@ def test_fastest_state_in_both_orders(slow, fast):
 def test_every_state_is_swept_at_both_edges():
     record = records.load("sprat_fa_hyb_1", CELLS)
     for arc in characterise.arcs(record):
-        jobs = characterise.sweep_jobs(arc)
-        assert sorted((label, rise) for _, label, rise in jobs) == sorted(
+        jobs = characterise.state_jobs(arc)
+        assert sorted((state.label(), rise) for _, state, rise in jobs) == sorted(
             (state.label(), rise) for state in arc.states for rise in (True, False))
 
 

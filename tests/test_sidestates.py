@@ -257,7 +257,7 @@ def test_slowest_state_against_the_characteriser():
     lib = libread.read(ROOT / corner.lib)
     (arc,) = [arc for arc in sidestates.default_arcs(lib.cell("sprat_xnor2_hyb_1")) if arc.pin == "B"]
     thresholds = sidestates.Thresholds.of(lib)
-    points = sidestates.run_points(arc, False, [(0, 3), (6, 3)], thresholds)
+    points = sidestates.run_points(sidestates.table_entries(arc, False, [(0, 3), (6, 3)]), thresholds)
     setup = (corner.vdd, thresholds, str(header), str(netlist), RUNS)
     ports = sidestates.subckt_ports(netlist.read_text(), "sprat_xnor2_hyb_1")
     simulated = {state.label(): sidestates.run_arc((arc, state, False, tuple(points), ports, setup))

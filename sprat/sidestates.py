@@ -242,10 +242,14 @@ def judge(table_delay, table_transition, states):
 
 def run_arc(job):
     arc, state, rise, points, ports, setup = job
-    vdd, thresholds, header, netlist, folder = setup
     edge_name = "rise" if rise else "fall"
     name = f"{arc.cell}/{arc.pin}_{arc.output}_{edge_name}_{state.label()}"
-    label = f"side states {name}"
+    return simulate(name, f"side states {name}", arc, state, rise, points, ports, setup)
+
+
+def simulate(name, label, arc, state, rise, points, ports, setup):
+    """{(i, j): delay and transition} of one run in its own folder under the bench's."""
+    vdd, thresholds, header, netlist, folder = setup
     text = deck(arc, state, rise, points, ports, vdd, thresholds, header, netlist)
     try:
         run_folder = spice.prepare(Path(folder) / name)
@@ -306,7 +310,7 @@ def bench(library, netlist_path, header_path, vdd, folder, workers=1):
 
 
 def figures(rows, cells):
-    """Worst miss of each cell and of the library, and the count of entries past the bound."""
+    """Worst miss of each cell, of the library and of each kind of table, and the count of values past the bound."""
     if not rows:
         raise SideStateError("no table entry was judged")
     found = {}
@@ -316,6 +320,8 @@ def figures(rows, cells):
             raise SideStateError(f"no table entry of {cell} was judged")
         found[f"{cell}_worst_miss"] = max(own)
     found["worst_miss"] = max(found.values())
+    found["delay_worst_miss"] = max(row["delay_miss"] for row in rows)
+    found["transition_worst_miss"] = max(row["transition_miss"] for row in rows)
     found["misses"] = sum((row["delay_miss"] > 1) + (row["transition_miss"] > 1) for row in rows)
     return found
 
@@ -329,18 +335,21 @@ def write_rows(rows, path):
                              for key, value in row.items()})
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sprat.sidestates",
-                                     description="Default Liberty tables against every side state "
-                                                 "(a signoff command bench; reads SIGNOFF_* by default)")
+def arguments(prog, description):
+    """Options of a bench that signoff runs, each defaulting to its SIGNOFF_* variable."""
+    parser = argparse.ArgumentParser(prog=prog, description=f"{description} (a signoff command bench; "
+                                                            f"reads SIGNOFF_* by default)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--lib", help="Liberty file (default: the corner's, from the limits file)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--out", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
+    return parser
 
+
+def command(args, run, report, tool):
+    """Runs run(library, netlist, header, vdd, folder, workers) and prints its figures; the exit code."""
     try:
         for name, value in (("corner", args.corner), ("netlist", args.netlist),
                             ("header", args.header), ("out", args.out)):
@@ -354,16 +363,17 @@ def main(argv=None):
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         spice.find_ngspice()
-        rows = bench(library, args.netlist, args.header, vdd, out / "runs", spice.workers())
-        write_rows(rows, out / "side_states.csv")
+        rows = run(library, args.netlist, args.header, vdd, out / "runs", spice.workers())
+        write_rows(rows, out / report)
         found = figures(rows, list(library.cells))
     except (SideStateError, libread.LibertyError, corners.CornerError, records.RecordError,
             spice.SpiceError, OSError) as error:
-        print(f"sidestates: {error}", file=sys.stderr)
+        print(f"{tool}: {error}", file=sys.stderr)
         return 1
 
     worst = max(rows, key=lambda row: max(row["delay_miss"], row["transition_miss"]))
-    print(f"worst entry: {worst['cell']} {worst['pin']} to {worst['output']} {worst['edge']} at "
+    condition = f" when {worst['when']}" if worst.get("when") else ""
+    print(f"worst entry: {worst['cell']} {worst['pin']} to {worst['output']}{condition} {worst['edge']} at "
           f"{worst['slew_ps']:.1f} ps and {worst['load_ff']:.2f} fF: delay {worst['table_delay_ps']:.1f} ps "
           f"against {worst['delay_ps']:.1f} ps ({worst['slowest']}), transition "
           f"{worst['table_transition_ps']:.1f} ps against {worst['transition_ps']:.1f} ps "
@@ -371,6 +381,11 @@ def main(argv=None):
     for name, value in found.items():
         print(f"{name} = {value:.4g}")
     return 0
+
+
+def main(argv=None):
+    args = arguments("python -m sprat.sidestates", "Default Liberty tables against every side state").parse_args(argv)
+    return command(args, bench, "side_states.csv", "sidestates")
 
 
 if __name__ == "__main__":

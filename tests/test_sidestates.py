@@ -117,6 +117,8 @@ def test_worst_cell_and_count_in_both_orders(first, second):
     assert found["one_worst_miss"] == first
     assert found["two_worst_miss"] == second
     assert found["worst_miss"] == 1.5
+    assert found["delay_worst_miss"] == max(first, 0.2)
+    assert found["transition_worst_miss"] == max(0.1, second)
     assert found["misses"] == 1
 
 

@@ -1,0 +1,175 @@
+# ------------------------------------------------------------------------------
+# between.py: Liberty tables against ngspice between index points
+# ------------------------------------------------------------------------------
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from sprat import characterise, sidestates, verilog
+from sprat.sidestates import EDGES, SideStateError
+
+
+# ------------------------------------------------------------------------------
+# Timing groups of the Liberty
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Group:
+    """One timing group, with the side states that its condition allows."""
+    cell: str
+    pin: str
+    output: str
+    when: str
+    states: tuple
+    timing: object
+
+
+def timing_groups(cell):
+    """Every combinational timing group of a cell, conditional ones included."""
+    inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
+    found = []
+    for output, pin in cell.pins.items():
+        if pin.direction != "output":
+            continue
+        for timing in pin.timings:
+            if timing.kind != "combinational":
+                continue
+            if not pin.function:
+                raise SideStateError(f"{cell.where}: pin {output} has timing but no function")
+            if timing.related_pin not in inputs:
+                raise SideStateError(f"{timing.where}: related pin {timing.related_pin} is no input")
+            for table in (name for pair in EDGES.values() for name in pair):
+                timing.table(table).slew_by_load()
+            tree = verilog.parse(pin.function, f"{cell.where}: pin {output}")
+            states = characterise.sensitising_states(tree, inputs, timing.related_pin)
+            if not states:
+                raise SideStateError(f"{timing.where}: {output} does not depend on {timing.related_pin}")
+            if timing.when is not None:
+                states = allowed(timing, states, inputs)
+            found.append(Group(cell.name, timing.related_pin, output, timing.when or "", states, timing))
+    if not found:
+        raise SideStateError(f"{cell.where}: no combinational timing group")
+    return found
+
+
+def allowed(timing, states, inputs):
+    """Side states under which a group's `when` holds."""
+    condition = verilog.parse(timing.when, f"{timing.where}: when")
+    sides = set(inputs) - {timing.related_pin}
+    strange = verilog.names_in(condition) - sides
+    if strange:
+        raise SideStateError(f"{timing.where}: when \"{timing.when}\" names {', '.join(sorted(strange))}, "
+                             f"which is no side input of {timing.related_pin}")
+    kept = tuple(state for state in states if verilog.evaluate(condition, dict(state.side)))
+    if not kept:
+        raise SideStateError(f"{timing.where}: when \"{timing.when}\" allows no state in which the output "
+                             f"follows {timing.related_pin}")
+    return kept
+
+
+# ------------------------------------------------------------------------------
+# Points between the index values
+# ------------------------------------------------------------------------------
+
+def middles(index):
+    return [(low + high) / 2 for low, high in zip(index, index[1:])]
+
+
+def between_points(index_1, index_2, every=False):
+    """(i, j) of the grid cells whose centres are checked, cell (i, j) lying above index (i, j).
+
+    Every cell is checked on request. Otherwise the cells of the first row and
+    first column are checked, where a delay bends most, and a diagonal from the
+    first cell to the last.
+    """
+    rows, columns = len(index_1) - 1, len(index_2) - 1
+    if rows < 1 or columns < 1:
+        raise SideStateError(f"a table of {len(index_1)} by {len(index_2)} index values has no point between them")
+    if every:
+        return [(i, j) for i in range(rows) for j in range(columns)]
+    chosen = {(0, j) for j in range(columns)} | {(i, 0) for i in range(rows)}
+    steps = max(rows, columns)
+    chosen |= {(round(k * (rows - 1) / max(steps - 1, 1)), round(k * (columns - 1) / max(steps - 1, 1)))
+               for k in range(steps)}
+    return sorted(chosen)
+
+
+def table_entries(group, rise, cells):
+    """(i, j, slew ns, load pF, delay ns, transition ns) at the centres of the given cells."""
+    delay_table, transition_table = (group.timing.table(name) for name in EDGES["rise" if rise else "fall"])
+    if (transition_table.index_1, transition_table.index_2) != (delay_table.index_1, delay_table.index_2):
+        raise SideStateError(f"{group.timing.where}: the delay and transition tables of one edge have "
+                             f"different indices")
+    slews, loads = middles(delay_table.index_1), middles(delay_table.index_2)
+    return tuple((i, j, slews[i], loads[j], delay_table.lookup(slews[i], loads[j]),
+                  transition_table.lookup(slews[i], loads[j])) for i, j in cells)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def run_group(job):
+    group, state, rise, points, ports, setup = job
+    edge_name = "rise" if rise else "fall"
+    condition = group.when.replace("!", "n").replace("&", "_") or "default"
+    name = f"{group.cell}/{group.pin}_{group.output}_{condition}_{edge_name}_{state.label()}"
+    return sidestates.simulate(name, f"between {name}", group, state, rise, points, ports, setup)
+
+
+def bench(library, netlist_path, header_path, vdd, folder, workers=1, every=False):
+    """Rows of every timing table at its points between index values, judged against its side states."""
+    thresholds = sidestates.Thresholds.of(library)
+    netlist = Path(netlist_path).read_text()
+    setup = (vdd, thresholds, str(Path(header_path).resolve()), str(Path(netlist_path).resolve()), folder)
+
+    jobs, entries = [], {}
+    for cell in library.cells.values():
+        ports = sidestates.subckt_ports(netlist, cell.name)
+        for group in timing_groups(cell):
+            for rise in (True, False):
+                delay_table = group.timing.table(EDGES["rise" if rise else "fall"][0])
+                cells = between_points(delay_table.index_1, delay_table.index_2, every)
+                found = table_entries(group, rise, cells)
+                entries[(group.cell, group.pin, group.output, group.when, rise)] = (group, rise, found)
+                points = sidestates.run_points(found, thresholds)
+                for state in group.states:
+                    jobs.append((group, state, rise, points, ports, setup))
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(run_group, jobs))
+
+    simulated = {}
+    for (group, state, rise, *_), result in zip(jobs, results):
+        simulated.setdefault((group.cell, group.pin, group.output, group.when, rise), {})[state.label()] = result
+
+    rows = []
+    for key, (group, rise, found) in entries.items():
+        states = simulated[key]
+        for i, j, slew, load, delay, transition in found:
+            figures = sidestates.judge(delay * 1e-9, transition * 1e-9,
+                                       {label: result[(i, j)] for label, result in states.items()})
+            rows.append({"cell": group.cell, "pin": group.pin, "output": group.output,
+                         "when": group.when, "edge": "rise" if rise else "fall",
+                         "slew_ps": slew * 1e3, "load_ff": load * 1e3,
+                         "table_delay_ps": delay * 1e3,
+                         "delay_ps": figures["delay"] * 1e12, "slowest": figures["slowest"],
+                         "delay_miss": figures["delay_miss"],
+                         "table_transition_ps": transition * 1e3,
+                         "transition_ps": figures["transition"] * 1e12,
+                         "transition_state": figures["transition_state"],
+                         "transition_miss": figures["transition_miss"]})
+    return rows
+
+
+def main(argv=None):
+    parser = sidestates.arguments("python -m sprat.between", "Liberty tables against ngspice between their index points")
+    parser.add_argument("--every", action="store_true", help="check the centre of every grid cell")
+    args = parser.parse_args(argv)
+    run = lambda *inputs: bench(*inputs, every=args.every)
+    return sidestates.command(args, run, "between.csv", "between")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+# ------------------------------------------------------------------------------
+# test_between.py: Liberty tables between their index points
+# ------------------------------------------------------------------------------
+import shutil
+from pathlib import Path
+
+import pytest
+
+from sprat import between, characterise, corners, libread, records, sidestates
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "between_tests"
+
+TABLE = """{kind} (delay_3x3) {{
+            values ("0.06, 0.2, 0.8", "0.1, 0.3, 0.9", "0.4, 0.6, 1.7");
+          }}"""
+
+LIBERTY = """library (test) {{
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  lu_table_template (delay_3x3) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.3294, 2.5074");
+    index_2 ("0.001, 0.0648, 0.3");
+  }}
+  cell (mux) {{
+    area : 10;
+    pin (D0) {{ direction : input; capacitance : 0.002; }}
+    pin (D1) {{ direction : input; capacitance : 0.002; }}
+    pin (S) {{ direction : input; capacitance : 0.002; }}
+    pin (Y) {{
+      direction : output;
+      function : "(D0&!S) | (D1&S)";
+      timing () {{
+        related_pin : "S";
+        timing_sense : non_unate;
+        {tables}
+      }}
+      timing () {{
+        related_pin : "S";
+        timing_sense : negative_unate;
+        when : "{when}";
+        {tables}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+def library(when="D0&!D1"):
+    tables = "\n        ".join(TABLE.format(kind=kind)
+                               for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))
+    return libread.parse(LIBERTY.format(when=when, tables=tables), "test.lib")
+
+
+# ------------------------------------------------------------------------------
+# Timing groups
+# ------------------------------------------------------------------------------
+
+def test_default_group_takes_every_state_and_a_when_group_its_own():
+    default, conditional = between.timing_groups(library().cell("mux"))
+    assert (default.pin, default.output, default.when) == ("S", "Y", "")
+    assert [state.label() for state in default.states] == ["D00_D11", "D01_D10"]
+    assert conditional.when == "D0&!D1"
+    assert [state.label() for state in conditional.states] == ["D01_D10"]
+    assert conditional.states[0].positive is False
+
+
+def test_when_that_names_the_related_pin_fails():
+    with pytest.raises(sidestates.SideStateError, match="names S, which is no side input of S"):
+        between.timing_groups(library(when="D0&S").cell("mux"))
+
+
+def test_when_that_allows_no_sensitising_state_fails():
+    # with D0 and D1 both low the output never follows S
+    with pytest.raises(sidestates.SideStateError, match="allows no state"):
+        between.timing_groups(library(when="!D0&!D1").cell("mux"))
+
+
+def test_garbled_when_fails():
+    with pytest.raises(records.RecordError, match="cannot read"):
+        between.timing_groups(library(when="D0 + D1").cell("mux"))
+
+
+# ------------------------------------------------------------------------------
+# Points
+# ------------------------------------------------------------------------------
+
+def test_every_cell_of_a_small_table():
+    assert between.between_points((1, 2, 3), (1, 2, 3)) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    assert between.between_points((1, 2, 3), (1, 2, 3), every=True) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_first_row_first_column_and_diagonal():
+    chosen = between.between_points(range(8), range(11))
+    assert {(0, j) for j in range(10)} <= set(chosen)
+    assert {(i, 0) for i in range(7)} <= set(chosen)
+    assert {(6, 9), (3, 4)} <= set(chosen) or {(6, 9), (3, 5)} <= set(chosen)
+    assert len(chosen) < 7 * 10
+    assert len(between.between_points(range(8), range(11), every=True)) == 7 * 10
+
+
+@pytest.mark.parametrize("first, second", [((1,), (1, 2)), ((1, 2), (1,))])
+def test_table_without_a_point_between_fails(first, second):
+    with pytest.raises(sidestates.SideStateError, match="no point between"):
+        between.between_points(first, second)
+
+
+def test_table_at_the_centre_of_a_cell():
+    default, _ = between.timing_groups(library().cell("mux"))
+    ((i, j, slew, load, delay, transition),) = between.table_entries(default, True, [(1, 0)])
+    assert (i, j) == (1, 0)
+    assert slew == pytest.approx((0.3294 + 2.5074) / 2)
+    assert load == pytest.approx((0.001 + 0.0648) / 2)
+    assert delay == pytest.approx((0.1 + 0.3 + 0.4 + 0.6) / 4)
+    assert transition == pytest.approx(delay)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def test_command_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert between.main([]) == 1
+    assert "between: no corner" in capsys.readouterr().err
+
+
+def test_command_with_a_missing_liberty_fails(tmp_path, capsys):
+    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
+    netlist.write_text(".subckt mux D0 D1 S Y VDD VSS\n.ends\n")
+    header.write_text("* header\n")
+    code = between.main(["--corner", "tt", "--lib", str(tmp_path / "nokit.lib"), "--netlist", str(netlist),
+                         "--header", str(header), "--out", str(tmp_path / "out"), "--every"])
+    assert code == 1
+    assert "cannot read Liberty" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Against the characteriser's own runs
+# ------------------------------------------------------------------------------
+
+def test_point_between_against_the_characteriser():
+    """The XNOR's B to Y fall at 485.1 ps and 12.2 fF, a point between index
+    values, simulated by this bench and by the characteriser's own deck,
+    agree on the slowest state, its delay and its transition."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the bench cannot run")
+    corner = corners.get("tt")
+    netlist = ROOT / "build" / "extracted" / "sprat_xnor2_hyb_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make first")
+    slew, load = 485.1e-12, 12.2e-15
+
+    RUNS.mkdir(parents=True, exist_ok=True)
+    header = RUNS / "header.spice"
+    header.write_text(corner.header())
+    lib = libread.read(ROOT / corner.lib)
+    thresholds = sidestates.Thresholds.of(lib)
+    (group,) = [group for group in between.timing_groups(lib.cell("sprat_xnor2_hyb_1"))
+                if group.pin == "B" and not group.when]
+    stop, step = sidestates.window(slew, 300e-12, 150e-12, thresholds)
+    points = ((0, 0, slew, load, stop, step),)
+    setup = (corner.vdd, thresholds, str(header), str(netlist), RUNS / "bench")
+    ports = sidestates.subckt_ports(netlist.read_text(), "sprat_xnor2_hyb_1")
+    simulated = {state.label(): between.run_group((group, state, False, points, ports, setup))[(0, 0)]
+                 for state in group.states}
+    found = sidestates.judge(0, 0, simulated)
+
+    record = records.load("sprat_xnor2_hyb_1")
+    grid = characterise.Grid((slew,), (load,))
+    runner = characterise.Runner(record, corner, grid, netlist.read_text(), RUNS / "characteriser")
+    runner.leakage()
+    (arc,) = [arc for arc in characterise.arcs(record) if arc.pin == "B"]
+    own = {state.label(): runner.sweep(arc, state, state.input_edge(False), [(0, 0)],
+                                       lambda i, j: 4e-9, lambda i, j: 2e-12)[(0, 0)]
+           for state in arc.states}
+    slowest = max(sorted(own), key=lambda label: own[label]["delay"])
+
+    assert found["slowest"] == slowest
+    assert found["delay"] == pytest.approx(own[slowest]["delay"], rel=0.01, abs=0.5e-12)
+    assert simulated[slowest]["transition"] == pytest.approx(own[slowest]["slew"], rel=0.01, abs=0.5e-12)

@@ -116,6 +116,15 @@ index of both axes, and the row `side_states` holds each delay within 5 % or
 2 ps of the slowest state. Each transition must lie within the same bound of
 a state whose delay is within the bound of the slowest.
 
+The bench `between_points` (`python -m sprat.between`), which `signoff run`
+also runs at tt and ss, checks every table, conditional ones included,
+between its index points. It simulates the centres of the grid cells of the
+first row, the first column and a diagonal from the first cell to the last,
+and the row `between_points` holds each entry to the same bound. A table
+under `when` is judged against the side states that its condition allows,
+and a table without one against every side state, as in `side_states`.
+With `--every` the bench takes the centre of every grid cell.
+
 The supply energy of a pass-through output hardly grows with its load,
 because the input pin charges it, so no C VDD^2 is taken off there. The
 Verilog models in `verilog/` take their `specify` delays from the tt Liberty

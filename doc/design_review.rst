@@ -6,7 +6,7 @@ This table follows every finding of the plan's design review (DR-1 to DR-8),
 every case of the second review of the plan (R-1 to R-4), every finding of
 the review of the plan's changes after the first cells (DR-9 to DR-13) and
 every finding of the review after the adder layouts (DR-14 to DR-18) and
-each finding of the project's own benches (B-1) into the project: the failing case, its severity, the fix or the reason for none, and
+each finding of the project's own benches (B-1, B-2) into the project: the failing case, its severity, the fix or the reason for none, and
 the test, run or part of the plan that covers it. Rows whose part is not built
 yet are also rows of ``signoff/pending``.
 
@@ -313,7 +313,7 @@ drawn and extracted, and checked by the reviewer with the built project.
 5. Findings of the project's benches
 ====================================
 
-The finding below was shown by a bench of the project before its fix.
+The findings below were shown by benches of the project before their fixes.
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +330,12 @@ The finding below was shown by a bench of the project before its fix.
      - high
      - Every side state is swept on the full grid.
      - Row ``side_states``.
+   * - B-2
+     - sprat_xnor2_hyb_1 B to Y fall when !A, tt, 1418 ps, 32.9 fF: the
+       3 x 3 table gave 308 ps against 427 ps.
+     - high
+     - ``when`` tables on the full grid, six index points added.
+     - Row ``between_points``.
 
 6. Figure checks
 ================

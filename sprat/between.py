@@ -113,40 +113,48 @@ def table_entries(group, rise, cells):
 def run_group(job):
     group, state, rise, points, ports, setup = job
     edge_name = "rise" if rise else "fall"
-    condition = group.when.replace("!", "n").replace("&", "_") or "default"
-    name = f"{group.cell}/{group.pin}_{group.output}_{condition}_{edge_name}_{state.label()}"
+    grid = f"{len(group.timing.table('cell_rise').index_1)}x{len(group.timing.table('cell_rise').index_2)}"
+    name = f"{group.cell}/{group.pin}_{group.output}_{edge_name}_{state.label()}_{grid}"
     return sidestates.simulate(name, f"between {name}", group, state, rise, points, ports, setup)
 
 
 def bench(library, netlist_path, header_path, vdd, folder, workers=1, every=False):
-    """Rows of every timing table at its points between index values, judged against its side states."""
+    """Rows of every timing table at its points between index values, judged against its side states.
+
+    A state's run serves every table of its arc and edge on the same grid, so
+    a `when` table shares the runs of the table without one.
+    """
     thresholds = sidestates.Thresholds.of(library)
     netlist = Path(netlist_path).read_text()
     setup = (vdd, thresholds, str(Path(header_path).resolve()), str(Path(netlist_path).resolve()), folder)
 
-    jobs, entries = [], {}
+    runs, entries = {}, {}
     for cell in library.cells.values():
         ports = sidestates.subckt_ports(netlist, cell.name)
         for group in timing_groups(cell):
             for rise in (True, False):
                 delay_table = group.timing.table(EDGES["rise" if rise else "fall"][0])
-                cells = between_points(delay_table.index_1, delay_table.index_2, every)
-                found = table_entries(group, rise, cells)
-                entries[(group.cell, group.pin, group.output, group.when, rise)] = (group, rise, found)
-                points = sidestates.run_points(found, thresholds)
+                found = table_entries(group, rise, between_points(delay_table.index_1, delay_table.index_2, every))
+                grid = (delay_table.index_1, delay_table.index_2)
+                entries[(group.cell, group.pin, group.output, group.when, rise)] = (group, rise, grid, found)
                 for state in group.states:
-                    jobs.append((group, state, rise, points, ports, setup))
+                    key = (group.cell, group.pin, group.output, state.label(), rise, grid)
+                    points = runs.setdefault(key, (group, state, ports, {}))[3]
+                    for i, j, slew, load, stop, step in sidestates.run_points(found, thresholds):
+                        if (i, j) in points:
+                            stop, step = max(stop, points[(i, j)][4]), min(step, points[(i, j)][5])
+                        points[(i, j)] = (i, j, slew, load, stop, step)
 
+    keys = list(runs)
+    jobs = [(runs[key][0], runs[key][1], key[4], tuple(sorted(runs[key][3].values())), runs[key][2], setup)
+            for key in keys]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(run_group, jobs))
-
-    simulated = {}
-    for (group, state, rise, *_), result in zip(jobs, results):
-        simulated.setdefault((group.cell, group.pin, group.output, group.when, rise), {})[state.label()] = result
+        simulated = dict(zip(keys, pool.map(run_group, jobs)))
 
     rows = []
-    for key, (group, rise, found) in entries.items():
-        states = simulated[key]
+    for group, rise, grid, found in entries.values():
+        states = {state.label(): simulated[(group.cell, group.pin, group.output, state.label(), rise, grid)]
+                  for state in group.states}
         for i, j, slew, load, delay, transition in found:
             figures = sidestates.judge(delay * 1e-9, transition * 1e-9,
                                        {label: result[(i, j)] for label, result in states.items()})

@@ -53,6 +53,13 @@ GRID_STEP_MAX = 50e-12
 STATE_SHARE = 0.05
 STATE_TIME = 2e-12
 
+# Index points added to the kit's 7 x 7 grid, at middles of its steps where
+# the tables bend. A pass-through output's delay bends below 10 fF, so a
+# straight line from 1 to 23.4 fF misses it by up to 23 %, and its transition
+# bends below 60 ps of input slew.
+ADDED_SLEWS = (38.1e-12, 57.6e-12, 485.1e-12)
+ADDED_LOADS = (3.5e-15, 7e-15, 12.2e-15)
+
 POINT_LINE = re.compile(r"^point\s+(\S+)(.*)$")
 FIELDS = ("tin", "tout", "tlow", "thigh", "qdd", "qin", "tquiet")
 
@@ -81,16 +88,10 @@ class Grid:
         return [(i, j) for i in range(len(self.slews)) for j in range(len(self.loads))]
 
     @property
-    def thirds(self):
-        """Rows and columns of the first, middle and last indices."""
-        rows = sorted({0, len(self.slews) // 2, len(self.slews) - 1})
-        columns = sorted({0, len(self.loads) // 2, len(self.loads) - 1})
-        return rows, columns
-
-    @property
     def corners_and_middle(self):
         """The 3 x 3 grid of the first, middle and last indices."""
-        rows, columns = self.thirds
+        rows = sorted({0, len(self.slews) // 2, len(self.slews) - 1})
+        columns = sorted({0, len(self.loads) // 2, len(self.loads) - 1})
         return [(i, j) for i in rows for j in columns]
 
 
@@ -137,6 +138,19 @@ def kit_grid(corner):
     slews = index_values(block, 1, path.name)
     loads = index_values(block, 2, path.name)
     return Grid(tuple(value * 1e-9 for value in slews), tuple(value * 1e-12 for value in loads))
+
+
+def merged(kit, added):
+    values = sorted(set(kit) | set(added))
+    if any(later - earlier < 1e-6 * later for earlier, later in zip(values, values[1:])):
+        raise CharacteriseError(f"an added index point lies on a kit point: {', '.join(f'{v:g}' for v in values)}")
+    return tuple(values)
+
+
+def library_grid(corner):
+    """The kit's index grid with the project's added points."""
+    kit = kit_grid(corner)
+    return Grid(merged(kit.slews, ADDED_SLEWS), merged(kit.loads, ADDED_LOADS))
 
 
 # ------------------------------------------------------------------------------
@@ -534,7 +548,7 @@ def conditional_states(probe, grid):
 
 
 def arc_result(arc, probe, sweeps, grid):
-    """Default tables from the slowest of every side state at each point, and the `when` tables."""
+    """Default tables from the slowest of every side state at each point, and each `when` state's own."""
     states = {state.label(): state for state in arc.states}
     default = {}
     for output_rise in (True, False):
@@ -547,9 +561,7 @@ def arc_result(arc, probe, sweeps, grid):
     whens = []
     for label in conditional_states(probe, grid):
         state = states[label]
-        edges = {("rise" if output_rise else "fall"): {point: sweeps[(label, output_rise)][point]
-                                                       for point in grid.corners_and_middle}
-                 for output_rise in (True, False)}
+        edges = {("rise" if output_rise else "fall"): sweeps[(label, output_rise)] for output_rise in (True, False)}
         whens.append({"state": label, "when": state.when(), "sdf_cond": state.sdf_cond(),
                       "sense": "positive_unate" if state.positive else "negative_unate", **edges})
 
@@ -706,7 +718,7 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
             for name in wanted:
                 corner = known[name]
-                grid = kit_grid(corner)
+                grid = library_grid(corner)
                 found = characterise(cells, corner, grid, netlists, args.build, args.ngspice, pool)
                 for cell, results in found.items():
                     path = results_path(name, cell, args.build)

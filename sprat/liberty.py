@@ -11,9 +11,8 @@ from sprat import characterise, corners, records, verilog
 from sprat.layout import CellLayout
 
 GENERATOR = "python -m sprat.liberty"
-DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
-POWER_TEMPLATE = "POWER_7x7ds1"
-WHEN_TEMPLATE = "TIMING_DELAY_3x3"
+DELAY_TEMPLATE = "sprat_delay_{rows}x{columns}"
+POWER_TEMPLATE = "sprat_power_{rows}x{columns}"
 
 # kit header attributes that name the kit's own library and release
 KIT_ONLY = ("comment", "date", "revision")
@@ -64,17 +63,24 @@ def characteristic(function, *arguments):
         raise LibertyError(str(error)) from None
 
 
-def when_template(grid):
-    """3 x 3 template on the points that the characteriser sweeps under a when."""
-    rows, columns = grid.thirds
-    first = [grid.slews[i] * 1e9 for i in rows]
-    second = [grid.loads[j] * 1e12 for j in columns]
-    return [f"  lu_table_template ({WHEN_TEMPLATE}) {{",
-            "    variable_1 : input_net_transition;",
-            "    variable_2 : total_output_net_capacitance;",
-            f'    index_1 ("{", ".join(f"{value:g}" for value in first)}");',
-            f'    index_2 ("{", ".join(f"{value:g}" for value in second)}");',
-            "  }"]
+def template_name(pattern, slews, loads):
+    return pattern.format(rows=len(slews), columns=len(loads))
+
+
+def templates(header, slews, loads):
+    """Delay and power templates on the characterisation grid."""
+    first = ", ".join(number(value * 1e9) for value in slews)
+    second = ", ".join(number(value * 1e12) for value in loads)
+    lines = []
+    for kind, pattern, variable in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
+                                    ("power_lut_template", POWER_TEMPLATE, "input_transition_time")):
+        name = template_name(pattern, slews, loads)
+        if re.search(rf"\(\s*{name}\s*\)", header):
+            raise LibertyError(f"the kit's header already has a template {name}")
+        lines += [f"  {kind} ({name}) {{", f"    variable_1 : {variable};",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{first}");', f'    index_2 ("{second}");', "  }"]
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -115,8 +121,9 @@ def power_tables(slews, loads, vdd, rise, fall):
     def energy(charges):
         return lambda point, j: characterise.internal_energy(point, loads[j], vdd, charges, point["window"]) * 1e12
 
-    return (table("rise_power", POWER_TEMPLATE, slews, loads, rise, energy(charged))
-            + table("fall_power", POWER_TEMPLATE, slews, loads, fall, energy(False)))
+    template = template_name(POWER_TEMPLATE, slews, loads)
+    return (table("rise_power", template, slews, loads, rise, energy(charged))
+            + table("fall_power", template, slews, loads, fall, energy(False)))
 
 
 # ------------------------------------------------------------------------------
@@ -159,19 +166,20 @@ def output_timing(record, results, output):
         raise LibertyError(f"{record.name}: the results hold arcs from {', '.join(arc['pin'] for arc in found)} "
                            f"to {output}, the function has {', '.join(expected)}")
 
+    template = template_name(DELAY_TEMPLATE, slews, loads)
     lines = []
     for arc in sorted(found, key=lambda arc: expected.index(arc["pin"])):
         rise, fall = arc["default"]["rise"], arc["default"]["fall"]
         lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
                   f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
-        lines += timing_tables(DELAY_TEMPLATE, slews, loads, rise, fall)
+        lines += timing_tables(template, slews, loads, rise, fall)
         lines += ["      }"]
         for conditional in arc["when"]:
             lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
                       f'        sdf_cond : "{conditional["sdf_cond"]}";',
                       f"        timing_sense : {conditional['sense']};", "        timing_type : combinational;",
                       f'        when : "{conditional["when"]}";']
-            lines += timing_tables(WHEN_TEMPLATE, slews, loads, conditional["rise"], conditional["fall"])
+            lines += timing_tables(template, slews, loads, conditional["rise"], conditional["fall"])
             lines += ["      }"]
     for arc in sorted(found, key=lambda arc: expected.index(arc["pin"])):
         lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
@@ -218,12 +226,16 @@ def render(corner, cells, results):
         if found["corner"] != corner.name or abs(found["vdd"] - corner.vdd) > 1e-9:
             raise LibertyError(f"the results of {record.name} are for {found['corner']} "
                                f"at {found['vdd']} V, not {corner.name}")
+    grids = {(tuple(results[record.name]["slews"]), tuple(results[record.name]["loads"])) for record in cells}
+    if len(grids) != 1:
+        raise LibertyError(f"the results of the cells at {corner.name} have {len(grids)} different index grids")
+    (grid,) = grids
     lines = [f"/* generated by {GENERATOR} from ngspice runs of python -m sprat.characterise on the",
              f"   netlists of signoff extract; header from the kit's {source} */",
              f"library ({corner.library}) {{"]
     lines += [line for line in header.splitlines()]
     lines += [f"  voltage_map (VDD, {corner.vdd:.2f});", "  voltage_map (VSS, 0);"]
-    lines += when_template(characteristic(characterise.kit_grid, corner))
+    lines += templates(header, *grid)
     for record in cells:
         lines += cell_group(record, results[record.name])
     lines += ["}", ""]

@@ -132,7 +132,7 @@ def test_state_slowest_only_off_the_probe_diagonal_sets_its_point(label, other):
         assert {table[point]["state"] for point in GRID.every if point != (6, 3)} == {other}
 
 
-def test_when_table_holds_the_fastest_state_on_three_by_three():
+def test_when_table_holds_the_fastest_state_on_the_full_grid():
     record = records.load("sprat_xnor2_hyb_1", CELLS)
     arc = next(arc for arc in characterise.arcs(record) if arc.pin == "B")
     probe = probe_of({"A0": [20e-12, 150e-12, 700e-12], "A1": [30e-12, 200e-12, 900e-12]})
@@ -142,7 +142,7 @@ def test_when_table_holds_the_fastest_state_on_three_by_three():
     assert [when["state"] for when in result["when"]] == ["A0"]
     for edge in ("rise", "fall"):
         table = result["when"][0][edge]
-        assert sorted(table) == GRID.corners_and_middle
+        assert sorted(table) == GRID.every
         assert all(table[point]["delay"] == pytest.approx(0.5 * (1 + sum(point)) * 1e-12) for point in table)
 
 
@@ -207,6 +207,22 @@ def test_grid_from_the_kit():
     assert grid.loads == pytest.approx(GRID.loads)
     assert grid.probe == [(0, 0), (3, 3), (6, 6)]
     assert grid.corners_and_middle == [(i, j) for i in (0, 3, 6) for j in (0, 3, 6)]
+
+
+def test_library_grid_adds_points_to_the_kit(monkeypatch):
+    monkeypatch.setattr(characterise, "ADDED_SLEWS", (50e-12,))
+    monkeypatch.setattr(characterise, "ADDED_LOADS", (5e-15, 12e-15))
+    grid = characterise.library_grid(corners.get("tt"))
+    assert grid.slews == pytest.approx(sorted(GRID.slews + (50e-12,)))
+    assert grid.loads == pytest.approx(sorted(GRID.loads + (5e-15, 12e-15)))
+
+
+def test_added_point_on_a_kit_point_fails(monkeypatch):
+    monkeypatch.setattr(characterise, "ADDED_LOADS", (23.4e-15 * (1 + 0.9e-6),))
+    with pytest.raises(characterise.CharacteriseError, match="lies on a kit point"):
+        characterise.library_grid(corners.get("tt"))
+    monkeypatch.setattr(characterise, "ADDED_LOADS", (23.4e-15 * (1 + 1.1e-6),))
+    assert len(characterise.library_grid(corners.get("tt")).loads) == 8
 
 
 def test_kit_liberty_of_each_corner():

@@ -48,8 +48,7 @@ def synthetic(record, corner):
                      "when": [{"state": conditional.label(), "when": conditional.when(),
                                "sdf_cond": conditional.sdf_cond(),
                                "sense": "positive_unate" if conditional.positive else "negative_unate",
-                               "rise": table(GRID.corners_and_middle, True),
-                               "fall": table(GRID.corners_and_middle, False)}]})
+                               "rise": table(GRID.every, True), "fall": table(GRID.every, False)}]})
     states = 2 ** (len(record.inputs) - 1)
     return {"cell": record.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
             "slews": list(GRID.slews), "loads": list(GRID.loads), "arcs": arcs,
@@ -81,18 +80,32 @@ def test_synthetic_tables_read_back(xnor, tmp_path):
 def test_internal_energy_in_picojoules(xnor):
     record, corner, results = xnor
     text = liberty.render(corner, [record], results)
-    powers = re.findall(r"(rise|fall)_power \(POWER_7x7ds1\) \{.*?values \( \\\n\s*\"([^\"]*)\"", text, re.S)
+    assert "power_lut_template (sprat_power_7x7)" in text
+    powers = re.findall(r"(rise|fall)_power \(sprat_power_7x7\) \{.*?values \( \\\n\s*\"([^\"]*)\"", text, re.S)
     assert powers
     # 5 fJ of internal energy at every point of both edges, the load's CV2 taken off the rising one
     for _, row in powers:
         assert [float(value) for value in row.split(",")] == pytest.approx([0.005] * 7, abs=1e-9)
 
 
-def test_conditional_group_on_the_three_point_grid(xnor):
+def test_conditional_group_on_the_full_grid(xnor):
     record, corner, results = xnor
     group = cell_groups(liberty.render(corner, [record], results))[record.name]
     assert 'when : "B";' in group or 'when : "!B";' in group
-    assert group.count("(TIMING_DELAY_3x3)") == 2 * 4
+    # two arcs, each with a default and a conditional group of four tables
+    assert group.count("(sprat_delay_7x7)") == 2 * 2 * 4
+    library = libread.parse(liberty.render(corner, [record], results), "test.lib")
+    (conditional,) = [timing for timing in library.cell(record.name).timings("Y", "A") if timing.when]
+    assert len(conditional.table("cell_rise").index_1) == 7
+    assert len(conditional.table("fall_transition").index_2) == 7
+
+
+def test_cells_on_different_grids_fail(xnor):
+    record, corner, results = xnor
+    other = records.load("sprat_mux2_tg_1", CELLS)
+    results[other.name] = dict(synthetic(other, corner), loads=list(GRID.loads[:-1]) + [0.4e-12])
+    with pytest.raises(liberty.LibertyError, match="2 different index grids"):
+        liberty.render(corner, [record, other], results)
 
 
 def test_missing_cell_fails(xnor):
@@ -164,10 +177,18 @@ def test_kit_without_that_corner_fails():
         liberty.kit_header(corners.Corner("tt", "tt", 1.08, 25, "lib/x.lib"))
 
 
-def test_three_point_template():
-    lines = liberty.when_template(characterise.kit_grid(corners.get("tt")))
-    assert 'index_1 ("0.0186, 0.3294, 2.5074");' in lines[3]
-    assert 'index_2 ("0.001, 0.0648, 0.3");' in lines[4]
+def test_templates_on_the_grid():
+    slews, loads = (0.0186e-9, 0.3294e-9, 2.5074e-9), (1e-15, 5e-15, 300e-15)
+    lines = liberty.templates("", slews, loads)
+    assert lines[0] == "  lu_table_template (sprat_delay_3x3) {"
+    assert lines[6] == "  power_lut_template (sprat_power_3x3) {"
+    assert lines[4] == lines[10] == '    index_2 ("0.001, 0.005, 0.3");'
+    assert lines[3] == '    index_1 ("0.0186, 0.3294, 2.5074");'
+
+
+def test_template_named_as_one_of_the_kit_fails():
+    with pytest.raises(liberty.LibertyError, match="already has a template sprat_delay_3x3"):
+        liberty.templates("  lu_table_template (sprat_delay_3x3) {\n  }\n", (1, 2, 3), (1, 2, 3))
 
 
 # ------------------------------------------------------------------------------

@@ -12,10 +12,10 @@ module sprat_ha_1 (A, B, S, CO);
   assign CO = A & B;
 
   specify
-    (A => S)  = (0.248, 0.214);
-    (B => S)  = (0.241, 0.216);
-    (A => CO) = (0.177, 0.213);
-    (B => CO) = (0.169, 0.196);
+    (A => S)  = (0.249, 0.217);
+    (B => S)  = (0.242, 0.218);
+    (A => CO) = (0.180, 0.217);
+    (B => CO) = (0.173, 0.201);
   endspecify
 endmodule
 `endcelldefine

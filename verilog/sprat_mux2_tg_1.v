@@ -11,9 +11,9 @@ module sprat_mux2_tg_1 (D0, D1, S, Y);
   assign Y = (S & D1) | (~S & D0);
 
   specify
-    (D0 => Y) = (0.081, 0.085);
-    (D1 => Y) = (0.083, 0.083);
-    (S  => Y) = (0.171, 0.163);
+    (D0 => Y) = (0.090, 0.095);
+    (D1 => Y) = (0.092, 0.092);
+    (S  => Y) = (0.173, 0.166);
   endspecify
 endmodule
 `endcelldefine

@@ -11,8 +11,8 @@ module sprat_xnor2_hyb_1 (A, B, Y);
   assign Y = ~(A ^ B);
 
   specify
-    (A => Y) = (0.228, 0.216);
-    (B => Y) = (0.207, 0.199);
+    (A => Y) = (0.237, 0.225);
+    (B => Y) = (0.205, 0.199);
   endspecify
 endmodule
 `endcelldefine

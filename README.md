@@ -84,11 +84,14 @@ The Liberty files `lib/sprat_tt_1p20V_25C.lib` and `lib/sprat_ss_1p08V_125C.lib`
 are written by `python -m sprat.liberty` from ngspice runs of
 `python -m sprat.characterise` on the netlists that `signoff extract` writes,
 with the kit's PSP models at each corner of the locked limits file. The
-header, thresholds and 7 x 7 index come from the kit's own Liberty file of the
-same corner. Every ngspice run has one thread and a run folder of its own,
-sweeps its points inside one `.control` block and prints one tagged line a
-point. A point that prints no line, or a line with a value missing, fails the
-run.
+header and thresholds come from the kit's own Liberty file of the same corner.
+The index holds the kit's seven slews and seven loads and six points added at
+middles of its steps, 38.1, 57.6 and 485.1 ps and 3.5, 7 and 12.2 fF, because
+a pass-through output's delay bends below 10 fF and its transition below
+60 ps of input slew. Every ngspice run has one thread and a run folder of its
+own, sweeps its points inside one `.control` block and prints one tagged line
+a point. A point that prints no line, or a line with a value missing, fails
+the run.
 
 The method is summarised in the table below.
 
@@ -96,9 +99,10 @@ The method is summarised in the table below.
 |------|--------|
 | arcs | every input to every output that its function lets it change, with each side state that sensitises it |
 | probe | every side state at both output edges, at three points on the grid's diagonal (first slew and load, middle slew and load, last slew and load), to size the stop time and time step of its sweep and to pick the `when` state |
-| sweep | every side state at both output edges on the full 7 x 7 grid |
-| table without `when` | 7 x 7, at each point the delay of the slowest side state and that state's transition |
-| table under `when` | 3 x 3 (first, middle and last indices) from the fastest side state's sweep, where that state is faster than the slowest by more than 5 % and 2 ps at some probe point (review case R-2) |
+| index | 10 x 10, the kit's 7 x 7 with the six added points |
+| sweep | every side state at both output edges on the full grid |
+| table without `when` | at each point the delay of the slowest side state and that state's transition |
+| table under `when` | the fastest side state's own sweep on the full grid, where that state is faster than the slowest by more than 5 % and 2 ps at some probe point (review case R-2) |
 | timing sense | `non_unate` where the side states give both senses |
 | input | straight ramp, 0 to 100 % in the slew over 0.6 |
 | thresholds | 50 % for delay, 20 and 80 % for slew |
@@ -123,7 +127,10 @@ first row, the first column and a diagonal from the first cell to the last,
 and the row `between_points` holds each entry to the same bound. A table
 under `when` is judged against the side states that its condition allows,
 and a table without one against every side state, as in `side_states`.
-With `--every` the bench takes the centre of every grid cell.
+With `--every` the bench takes the centre of every grid cell. Every delay
+holds between the index points, but the row is not met, because a table
+without `when` jumps from one state's transition to another's where its
+slowest state changes (`signoff/pending`).
 
 The supply energy of a pass-through output hardly grows with its load,
 because the input pin charges it, so no C VDD^2 is taken off there. The

@@ -110,6 +110,15 @@ def table_entries(group, rise, cells):
 # Bench
 # ------------------------------------------------------------------------------
 
+def merge_points(points, added):
+    """Adds run points to {(i, j): point}; a point asked for twice takes the longer stop and finer step."""
+    for i, j, slew, load, stop, step in added:
+        if (i, j) in points:
+            stop, step = max(stop, points[(i, j)][4]), min(step, points[(i, j)][5])
+        points[(i, j)] = (i, j, slew, load, stop, step)
+    return points
+
+
 def run_group(job):
     group, state, rise, points, ports, setup = job
     edge_name = "rise" if rise else "fall"
@@ -139,11 +148,8 @@ def bench(library, netlist_path, header_path, vdd, folder, workers=1, every=Fals
                 entries[(group.cell, group.pin, group.output, group.when, rise)] = (group, rise, grid, found)
                 for state in group.states:
                     key = (group.cell, group.pin, group.output, state.label(), rise, grid)
-                    points = runs.setdefault(key, (group, state, ports, {}))[3]
-                    for i, j, slew, load, stop, step in sidestates.run_points(found, thresholds):
-                        if (i, j) in points:
-                            stop, step = max(stop, points[(i, j)][4]), min(step, points[(i, j)][5])
-                        points[(i, j)] = (i, j, slew, load, stop, step)
+                    merge_points(runs.setdefault(key, (group, state, ports, {}))[3],
+                                 sidestates.run_points(found, thresholds))
 
     keys = list(runs)
     jobs = [(runs[key][0], runs[key][1], key[4], tuple(sorted(runs[key][3].values())), runs[key][2], setup)

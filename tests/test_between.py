@@ -125,6 +125,27 @@ def test_table_at_the_centre_of_a_cell():
     assert transition == pytest.approx(delay)
 
 
+def test_delay_and_transition_tables_on_different_grids_fail():
+    text = LIBERTY.format(when="D0&!D1", tables="\n        ".join(
+        TABLE.format(kind=kind) for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")))
+    text = text.replace("""rise_transition (delay_3x3) {
+            values""", """rise_transition (delay_3x3) {
+            index_2 ("0.001, 0.0648, 0.4");
+            values""", 1)
+    default, _ = between.timing_groups(libread.parse(text, "test.lib").cell("mux"))
+    with pytest.raises(sidestates.SideStateError, match="different indices"):
+        between.table_entries(default, True, [(0, 0)])
+    assert between.table_entries(default, False, [(0, 0)])
+
+
+@pytest.mark.parametrize("first, second", [((3e-9, 2e-12), (2e-9, 1e-12)), ((2e-9, 1e-12), (3e-9, 2e-12))])
+def test_shared_point_takes_the_longer_stop_and_finer_step(first, second):
+    points = between.merge_points({}, [(0, 0, 1e-10, 1e-15, *first), (0, 1, 1e-10, 2e-15, 1e-9, 5e-12)])
+    between.merge_points(points, [(0, 0, 1e-10, 1e-15, *second)])
+    assert points[(0, 0)] == (0, 0, 1e-10, 1e-15, 3e-9, 1e-12)
+    assert points[(0, 1)] == (0, 1, 1e-10, 2e-15, 1e-9, 5e-12)
+
+
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------

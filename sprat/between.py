@@ -3,69 +3,10 @@
 # ------------------------------------------------------------------------------
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
-from sprat import characterise, sidestates, verilog
+from sprat import sidestates
 from sprat.sidestates import EDGES, SideStateError
-
-
-# ------------------------------------------------------------------------------
-# Timing groups of the Liberty
-# ------------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Group:
-    """One timing group, with the side states that its condition allows."""
-    cell: str
-    pin: str
-    output: str
-    when: str
-    states: tuple
-    timing: object
-
-
-def timing_groups(cell):
-    """Every combinational timing group of a cell, conditional ones included."""
-    inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
-    found = []
-    for output, pin in cell.pins.items():
-        if pin.direction != "output":
-            continue
-        for timing in pin.timings:
-            if timing.kind != "combinational":
-                continue
-            if not pin.function:
-                raise SideStateError(f"{cell.where}: pin {output} has timing but no function")
-            if timing.related_pin not in inputs:
-                raise SideStateError(f"{timing.where}: related pin {timing.related_pin} is no input")
-            for table in (name for pair in EDGES.values() for name in pair):
-                timing.table(table).slew_by_load()
-            tree = verilog.parse(pin.function, f"{cell.where}: pin {output}")
-            states = characterise.sensitising_states(tree, inputs, timing.related_pin)
-            if not states:
-                raise SideStateError(f"{timing.where}: {output} does not depend on {timing.related_pin}")
-            if timing.when is not None:
-                states = allowed(timing, states, inputs)
-            found.append(Group(cell.name, timing.related_pin, output, timing.when or "", states, timing))
-    if not found:
-        raise SideStateError(f"{cell.where}: no combinational timing group")
-    return found
-
-
-def allowed(timing, states, inputs):
-    """Side states under which a group's `when` holds."""
-    condition = verilog.parse(timing.when, f"{timing.where}: when")
-    sides = set(inputs) - {timing.related_pin}
-    strange = verilog.names_in(condition) - sides
-    if strange:
-        raise SideStateError(f"{timing.where}: when \"{timing.when}\" names {', '.join(sorted(strange))}, "
-                             f"which is no side input of {timing.related_pin}")
-    kept = tuple(state for state in states if verilog.evaluate(condition, dict(state.side)))
-    if not kept:
-        raise SideStateError(f"{timing.where}: when \"{timing.when}\" allows no state in which the output "
-                             f"follows {timing.related_pin}")
-    return kept
 
 
 # ------------------------------------------------------------------------------
@@ -122,7 +63,8 @@ def merge_points(points, added):
 def run_group(job):
     group, state, rise, points, ports, setup = job
     edge_name = "rise" if rise else "fall"
-    grid = f"{len(group.timing.table('cell_rise').index_1)}x{len(group.timing.table('cell_rise').index_2)}"
+    table = group.timing.table(EDGES[edge_name][0])
+    grid = f"{len(table.index_1)}x{len(table.index_2)}"
     name = f"{group.cell}/{group.pin}_{group.output}_{edge_name}_{state.label()}_{grid}"
     return sidestates.simulate(name, f"between {name}", group, state, rise, points, ports, setup)
 
@@ -140,7 +82,7 @@ def bench(library, netlist_path, header_path, vdd, folder, workers=1, every=Fals
     runs, entries = {}, {}
     for cell in library.cells.values():
         ports = sidestates.subckt_ports(netlist, cell.name)
-        for group in timing_groups(cell):
+        for group in sidestates.timing_groups(cell):
             for rise in (True, False):
                 delay_table = group.timing.table(EDGES["rise" if rise else "fall"][0])
                 found = table_entries(group, rise, between_points(delay_table.index_1, delay_table.index_2, every))

@@ -77,23 +77,24 @@ class Thresholds:
 
 @dataclass(frozen=True)
 class Arc:
-    """One timing group without a condition, with the side states that sensitise it."""
+    """One timing group, with the side states that sensitise it and that its `when` allows."""
     cell: str
     pin: str
     output: str
     states: tuple
     timing: object
+    when: str = ""
 
 
-def default_arcs(cell):
-    """Every combinational timing group of a cell that has no `when`."""
+def timing_groups(cell):
+    """Every combinational timing group of a cell, conditional ones included."""
     inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
     found = []
     for output, pin in cell.pins.items():
         if pin.direction != "output":
             continue
         for timing in pin.timings:
-            if timing.kind != "combinational" or timing.when is not None:
+            if timing.kind != "combinational":
                 continue
             if not pin.function:
                 raise SideStateError(f"{cell.where}: pin {output} has timing but no function")
@@ -105,7 +106,29 @@ def default_arcs(cell):
             states = characterise.sensitising_states(tree, inputs, timing.related_pin)
             if not states:
                 raise SideStateError(f"{timing.where}: {output} does not depend on {timing.related_pin}")
-            found.append(Arc(cell.name, timing.related_pin, output, states, timing))
+            if timing.when is not None:
+                states = allowed(timing, states, inputs)
+            found.append(Arc(cell.name, timing.related_pin, output, states, timing, timing.when or ""))
+    return found
+
+
+def allowed(timing, states, inputs):
+    """Side states under which a group's `when` holds."""
+    condition = verilog.parse(timing.when, f"{timing.where}: when")
+    strange = verilog.names_in(condition) - (set(inputs) - {timing.related_pin})
+    if strange:
+        raise SideStateError(f"{timing.where}: when \"{timing.when}\" names {', '.join(sorted(strange))}, "
+                             f"which is no side input of {timing.related_pin}")
+    kept = tuple(state for state in states if verilog.evaluate(condition, dict(state.side)))
+    if not kept:
+        raise SideStateError(f"{timing.where}: when \"{timing.when}\" allows no state in which the output "
+                             f"follows {timing.related_pin}")
+    return kept
+
+
+def default_arcs(cell):
+    """Every combinational timing group of a cell that has no `when`."""
+    found = [arc for arc in timing_groups(cell) if not arc.when]
     if not found:
         raise SideStateError(f"{cell.where}: no timing group without a condition")
     return found

@@ -67,7 +67,7 @@ def library(when="D0&!D1"):
 # ------------------------------------------------------------------------------
 
 def test_default_group_takes_every_state_and_a_when_group_its_own():
-    default, conditional = between.timing_groups(library().cell("mux"))
+    default, conditional = sidestates.timing_groups(library().cell("mux"))
     assert (default.pin, default.output, default.when) == ("S", "Y", "")
     assert [state.label() for state in default.states] == ["D00_D11", "D01_D10"]
     assert conditional.when == "D0&!D1"
@@ -77,18 +77,18 @@ def test_default_group_takes_every_state_and_a_when_group_its_own():
 
 def test_when_that_names_the_related_pin_fails():
     with pytest.raises(sidestates.SideStateError, match="names S, which is no side input of S"):
-        between.timing_groups(library(when="D0&S").cell("mux"))
+        sidestates.timing_groups(library(when="D0&S").cell("mux"))
 
 
 def test_when_that_allows_no_sensitising_state_fails():
     # with D0 and D1 both low the output never follows S
     with pytest.raises(sidestates.SideStateError, match="allows no state"):
-        between.timing_groups(library(when="!D0&!D1").cell("mux"))
+        sidestates.timing_groups(library(when="!D0&!D1").cell("mux"))
 
 
 def test_garbled_when_fails():
     with pytest.raises(records.RecordError, match="cannot read"):
-        between.timing_groups(library(when="D0 + D1").cell("mux"))
+        sidestates.timing_groups(library(when="D0 + D1").cell("mux"))
 
 
 # ------------------------------------------------------------------------------
@@ -116,7 +116,7 @@ def test_table_without_a_point_between_fails(first, second):
 
 
 def test_table_at_the_centre_of_a_cell():
-    default, _ = between.timing_groups(library().cell("mux"))
+    default, _ = sidestates.timing_groups(library().cell("mux"))
     ((i, j, slew, load, delay, transition),) = between.table_entries(default, True, [(1, 0)])
     assert (i, j) == (1, 0)
     assert slew == pytest.approx((0.3294 + 2.5074) / 2)
@@ -132,7 +132,7 @@ def test_delay_and_transition_tables_on_different_grids_fail():
             values""", """rise_transition (delay_3x3) {
             index_2 ("0.001, 0.0648, 0.4");
             values""", 1)
-    default, _ = between.timing_groups(libread.parse(text, "test.lib").cell("mux"))
+    default, _ = sidestates.timing_groups(libread.parse(text, "test.lib").cell("mux"))
     with pytest.raises(sidestates.SideStateError, match="different indices"):
         between.table_entries(default, True, [(0, 0)])
     assert between.table_entries(default, False, [(0, 0)])
@@ -188,7 +188,7 @@ def test_point_between_against_the_characteriser():
     header.write_text(corner.header())
     lib = libread.read(ROOT / corner.lib)
     thresholds = sidestates.Thresholds.of(lib)
-    (group,) = [group for group in between.timing_groups(lib.cell("sprat_xnor2_hyb_1"))
+    (group,) = [group for group in sidestates.timing_groups(lib.cell("sprat_xnor2_hyb_1"))
                 if group.pin == "B" and not group.when]
     stop, step = sidestates.window(slew, 300e-12, 150e-12, thresholds)
     points = ((0, 0, slew, load, stop, step),)

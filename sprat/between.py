@@ -103,19 +103,7 @@ def bench(library, netlist_path, header_path, vdd, folder, workers=1, every=Fals
     for group, rise, grid, found in entries.values():
         states = {state.label(): simulated[(group.cell, group.pin, group.output, state.label(), rise, grid)]
                   for state in group.states}
-        for i, j, slew, load, delay, transition in found:
-            figures = sidestates.judge(delay * 1e-9, transition * 1e-9,
-                                       {label: result[(i, j)] for label, result in states.items()})
-            rows.append({"cell": group.cell, "pin": group.pin, "output": group.output,
-                         "when": group.when, "edge": "rise" if rise else "fall",
-                         "slew_ps": slew * 1e3, "load_ff": load * 1e3,
-                         "table_delay_ps": delay * 1e3,
-                         "delay_ps": figures["delay"] * 1e12, "slowest": figures["slowest"],
-                         "delay_miss": figures["delay_miss"],
-                         "table_transition_ps": transition * 1e3,
-                         "transition_ps": figures["transition"] * 1e12,
-                         "transition_state": figures["transition_state"],
-                         "transition_miss": figures["transition_miss"]})
+        rows += [sidestates.judged_row(group, rise, entry, states) for entry in found]
     return rows
 
 

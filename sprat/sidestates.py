@@ -314,22 +314,25 @@ def bench(library, netlist_path, header_path, vdd, folder, workers=1):
     rows = []
     for key, (arc, rise, found) in entries.items():
         states = simulated[key]
-        for i, j, slew, load, delay, transition in found:
-            figures = judge(delay * 1e-9, transition * 1e-9,
-                            {label: result[(i, j)] for label, result in states.items()})
-            rows.append({"cell": arc.cell, "pin": arc.pin, "output": arc.output,
-                         "edge": "rise" if rise else "fall",
-                         "slew_ps": slew * 1e3, "load_ff": load * 1e3,
-                         "table_delay_ps": delay * 1e3,
-                         "delay_ps": figures["delay"] * 1e12, "slowest": figures["slowest"],
-                         "delay_miss": figures["delay_miss"],
-                         "table_transition_ps": transition * 1e3,
-                         "transition_ps": figures["transition"] * 1e12,
-                         "transition_state": figures["transition_state"],
-                         "transition_miss": figures["transition_miss"],
-                         "states": " ".join(f"{label}:{result[(i, j)]['delay'] * 1e12:.1f}"
-                                            for label, result in sorted(states.items()))})
+        for entry in found:
+            i, j = entry[:2]
+            rows.append(dict(judged_row(arc, rise, entry, states),
+                             states=" ".join(f"{label}:{result[(i, j)]['delay'] * 1e12:.1f}"
+                                             for label, result in sorted(states.items()))))
     return rows
+
+
+def judged_row(arc, rise, entry, states):
+    """Report row of one table entry (i, j, slew ns, load pF, delay ns, transition ns), judged
+    against the simulated states {label: {(i, j): figures}}."""
+    i, j, slew, load, delay, transition = entry
+    figures = judge(delay * 1e-9, transition * 1e-9, {label: result[(i, j)] for label, result in states.items()})
+    return {"cell": arc.cell, "pin": arc.pin, "output": arc.output, "when": arc.when,
+            "edge": "rise" if rise else "fall", "slew_ps": slew * 1e3, "load_ff": load * 1e3,
+            "table_delay_ps": delay * 1e3, "delay_ps": figures["delay"] * 1e12, "slowest": figures["slowest"],
+            "delay_miss": figures["delay_miss"], "table_transition_ps": transition * 1e3,
+            "transition_ps": figures["transition"] * 1e12, "transition_state": figures["transition_state"],
+            "transition_miss": figures["transition_miss"]}
 
 
 def figures(rows, cells):

@@ -7,31 +7,12 @@ from pathlib import Path
 import pytest
 
 from sprat import between, characterise, corners, libread, records, sidestates
+from test_sidestates import HEADER, TABLE
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "between_tests"
 
-TABLE = """{kind} (delay_3x3) {{
-            values ("0.06, 0.2, 0.8", "0.1, 0.3, 0.9", "0.4, 0.6, 1.7");
-          }}"""
-
-LIBERTY = """library (test) {{
-  input_threshold_pct_fall : 50;
-  input_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
-  slew_derate_from_library : 1;
-  slew_lower_threshold_pct_fall : 20;
-  slew_lower_threshold_pct_rise : 20;
-  slew_upper_threshold_pct_fall : 80;
-  slew_upper_threshold_pct_rise : 80;
-  lu_table_template (delay_3x3) {{
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.3294, 2.5074");
-    index_2 ("0.001, 0.0648, 0.3");
-  }}
-  cell (mux) {{
+LIBERTY = HEADER + """  cell (mux) {{
     area : 10;
     pin (D0) {{ direction : input; capacitance : 0.002; }}
     pin (D1) {{ direction : input; capacitance : 0.002; }}
@@ -59,7 +40,7 @@ LIBERTY = """library (test) {{
 def library(when="D0&!D1"):
     tables = "\n        ".join(TABLE.format(kind=kind)
                                for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))
-    return libread.parse(LIBERTY.format(when=when, tables=tables), "test.lib")
+    return libread.parse(LIBERTY.format(derate="1", when=when, tables=tables), "test.lib")
 
 
 # ------------------------------------------------------------------------------
@@ -126,12 +107,14 @@ def test_table_at_the_centre_of_a_cell():
 
 
 def test_delay_and_transition_tables_on_different_grids_fail():
-    text = LIBERTY.format(when="D0&!D1", tables="\n        ".join(
+    text = LIBERTY.format(derate="1", when="D0&!D1", tables="\n        ".join(
         TABLE.format(kind=kind) for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")))
     text = text.replace("""rise_transition (delay_3x3) {
-            values""", """rise_transition (delay_3x3) {
-            index_2 ("0.001, 0.0648, 0.4");
-            values""", 1)
+            index_1 ("0.0186, 0.3294, 2.5074");
+            index_2 ("0.001, 0.0648, 0.3");""", """rise_transition (delay_3x3) {
+            index_1 ("0.0186, 0.3294, 2.5074");
+            index_2 ("0.001, 0.0648, 0.4");""", 1)
+    assert "0.4" in text
     default, _ = sidestates.timing_groups(libread.parse(text, "test.lib").cell("mux"))
     with pytest.raises(sidestates.SideStateError, match="different indices"):
         between.table_entries(default, True, [(0, 0)])

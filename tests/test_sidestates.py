@@ -18,7 +18,7 @@ TABLE = """{kind} (delay_3x3) {{
             values ("0.06, 0.2, 0.8", "0.1, 0.3, 0.9", "0.4, 0.6, 1.7");
           }}"""
 
-LIBERTY = """library (test) {{
+HEADER = """library (test) {{
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -34,7 +34,9 @@ LIBERTY = """library (test) {{
     index_1 ("0.0186, 0.3294, 2.5074");
     index_2 ("0.001, 0.0648, 0.3");
   }}
-  cell (xnor) {{
+"""
+
+LIBERTY = HEADER + """  cell (xnor) {{
     area : 10;
     pin (A) {{ direction : input; capacitance : 0.002; }}
     pin (B) {{ direction : input; capacitance : 0.002; }}

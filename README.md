@@ -140,20 +140,21 @@ at the kit's middle slew (329.4 ps) and four sg13g2_inv_1 inputs of load
 
 The cost of a corner is given below. It is the sum of the seconds of every
 ngspice run, which the characteriser keeps in its results, from `bash .ci/run`
-in a clean clone at commit c5f796d under `taskset -c 0,1`, where the stage
-took 1215 s. On 8 cores `make` took 323 s for the same stage at commit
-9c9e043, and there the runs' own seconds added up to 22.7 core-minutes at tt
-and 19.6 at ss.
+in a clean clone at commit 53876bb under `taskset -c 0,1`, where the stage
+took 2292 s.
 
 | Corner | ngspice runs | Transients | Core-minutes |
 |--------|--------------|------------|--------------|
-| tt | 226 | 5,452 | 20.5 |
-| ss | 226 | 5,452 | 19.8 |
+| tt | 226 | 10,756 | 43.1 |
+| ss | 226 | 10,756 | 33.0 |
 
-The full adders take most of it, 1,884 transients each a corner
-(sprat_fa_mirror_1 9.7 and sprat_fa_hyb_1 6.3 core-minutes at tt). In the
-same CI run the bench `side_states` took 303 s at tt and 237 s at ss inside
-`signoff run`.
+The full adders take most of it, 3,720 transients each a corner
+(sprat_fa_mirror_1 21.5 and sprat_fa_hyb_1 13.9 core-minutes at tt). In the
+same CI run `signoff run` took 1140 s. From start to end, beside the other
+checks, the bench `side_states` took 238 s at tt and 288 s at ss, and the
+bench `between_points` 692 s at tt and 580 s at ss. The whole run took
+3598 s, so it leaves no margin inside the plan's 60 minutes on 2 cores
+(`signoff/pending`).
 
 ## 5. Tools
 

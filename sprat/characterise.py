@@ -55,8 +55,8 @@ STATE_TIME = 2e-12
 
 # Index points added to the kit's 7 x 7 grid, at middles of its steps where
 # the tables bend. A pass-through output's delay bends below 10 fF, so a
-# straight line from 1 to 23.4 fF misses it by up to 23 %, and its transition
-# bends below 60 ps of input slew.
+# straight line from 1 to 23.4 fF lies far below it, and its transition bends
+# below 60 ps of input slew.
 ADDED_SLEWS = (38.1e-12, 57.6e-12, 485.1e-12)
 ADDED_LOADS = (3.5e-15, 7e-15, 12.2e-15)
 

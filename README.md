@@ -127,10 +127,10 @@ first row, the first column and a diagonal from the first cell to the last,
 and the row `between_points` holds each entry to the same bound. A table
 under `when` is judged against the side states that its condition allows,
 and a table without one against every side state, as in `side_states`.
-With `--every` the bench takes the centre of every grid cell. Every delay
-holds between the index points, but the row is not met, because a table
-without `when` jumps from one state's transition to another's where its
-slowest state changes (`signoff/pending`).
+With `--every` the bench takes the centre of every grid cell, and there
+every delay held at tt and ss on the Liberty of commit cd9d412. The row is
+not met, because a table without `when` jumps from one state's transition to
+another's where its slowest state changes (`signoff/pending`).
 
 The supply energy of a pass-through output hardly grows with its load,
 because the input pin charges it, so no C VDD^2 is taken off there. The

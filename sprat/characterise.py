@@ -600,6 +600,9 @@ def characterise(cells, corner, grid, netlists, build=BUILD, ngspice="ngspice", 
     # static leakage first: the energy of every edge is taken net of it
     leakage = dict(run(lambda record: (record.name, runners[record.name].leakage()), cells))
 
+    # every side state of every arc at both output edges, probed and then swept
+    jobs = [(name, job) for name, found in cell_arcs.items() for arc in found for job in state_jobs(arc)]
+
     # probe every side state at three points
     def probe_one(job):
         name, (arc, state, output_rise) = job
@@ -608,7 +611,6 @@ def characterise(cells, corner, grid, netlists, build=BUILD, ngspice="ngspice", 
         result = runners[name].sweep(arc, state, state.input_edge(output_rise), grid.probe, window, step)
         return name, arc, state.label(), output_rise, result
 
-    jobs = [(name, job) for name, found in cell_arcs.items() for arc in found for job in state_jobs(arc)]
     probes = {}
     for name, arc, label, output_rise, result in run(probe_one, jobs):
         probes.setdefault((name, arc), {True: {}, False: {}})[output_rise][label] = result
@@ -625,7 +627,6 @@ def characterise(cells, corner, grid, netlists, build=BUILD, ngspice="ngspice", 
         result = runners[name].sweep(arc, state, state.input_edge(output_rise), grid.every, window, step)
         return name, arc, label, output_rise, result
 
-    jobs = [(name, job) for name, found in cell_arcs.items() for arc in found for job in state_jobs(arc)]
     sweeps = {}
     for name, arc, label, output_rise, result in run(sweep_one, jobs):
         sweeps.setdefault((name, arc), {})[(label, output_rise)] = result

@@ -130,27 +130,6 @@ def test_shared_point_takes_the_longer_stop_and_finer_step(first, second):
 
 
 # ------------------------------------------------------------------------------
-# Command
-# ------------------------------------------------------------------------------
-
-def test_command_outside_signoff_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    assert between.main([]) == 1
-    assert "between: no corner" in capsys.readouterr().err
-
-
-def test_command_with_a_missing_liberty_fails(tmp_path, capsys):
-    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
-    netlist.write_text(".subckt mux D0 D1 S Y VDD VSS\n.ends\n")
-    header.write_text("* header\n")
-    code = between.main(["--corner", "tt", "--lib", str(tmp_path / "nokit.lib"), "--netlist", str(netlist),
-                         "--header", str(header), "--out", str(tmp_path / "out"), "--every"])
-    assert code == 1
-    assert "cannot read Liberty" in capsys.readouterr().err
-
-
-# ------------------------------------------------------------------------------
 # Against the characteriser's own runs
 # ------------------------------------------------------------------------------
 

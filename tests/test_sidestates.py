@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from sprat import corners, libread, sidestates
+from sprat import between, corners, libread, sidestates
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "sidestates_tests"
@@ -182,19 +182,25 @@ def test_netlist_without_the_cell_fails():
 # Command
 # ------------------------------------------------------------------------------
 
-def test_command_outside_signoff_fails(monkeypatch, capsys):
+# both benches of the Liberty go through the same command
+COMMANDS = [(sidestates.main, "sidestates", []), (between.main, "between", ["--every"])]
+
+
+@pytest.mark.parametrize("main, tool, extra", COMMANDS)
+def test_command_outside_signoff_fails(monkeypatch, capsys, main, tool, extra):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert sidestates.main([]) == 1
-    assert "no corner" in capsys.readouterr().err
+    assert main(extra) == 1
+    assert f"{tool}: no corner" in capsys.readouterr().err
 
 
-def test_command_with_a_missing_liberty_fails(tmp_path, capsys):
+@pytest.mark.parametrize("main, tool, extra", COMMANDS)
+def test_command_with_a_missing_liberty_fails(tmp_path, capsys, main, tool, extra):
     netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
     netlist.write_text(".subckt xnor A B Y VDD VSS\n.ends\n")
     header.write_text("* header\n")
-    code = sidestates.main(["--corner", "tt", "--lib", str(tmp_path / "nokit.lib"), "--netlist", str(netlist),
-                            "--header", str(header), "--out", str(tmp_path / "out")])
+    code = main(["--corner", "tt", "--lib", str(tmp_path / "nokit.lib"), "--netlist", str(netlist),
+                 "--header", str(header), "--out", str(tmp_path / "out"), *extra])
     assert code == 1
     assert "cannot read Liberty" in capsys.readouterr().err
 

@@ -6,7 +6,7 @@ This table follows every finding of the plan's design review (DR-1 to DR-8),
 every case of the second review of the plan (R-1 to R-4), every finding of
 the review of the plan's changes after the first cells (DR-9 to DR-13) and
 every finding of the review after the adder layouts (DR-14 to DR-18) and
-each finding of the project's own benches (B-1, B-2) into the project: the failing case, its severity, the fix or the reason for none, and
+each finding of the project's own benches (B-1 to B-3) into the project: the failing case, its severity, the fix or the reason for none, and
 the test, run or part of the plan that covers it. Rows whose part is not built
 yet are also rows of ``signoff/pending``.
 
@@ -335,6 +335,13 @@ The findings below were shown by benches of the project before their fixes.
        3 x 3 table gave 308 ps against 427 ps.
      - high
      - ``when`` tables on the full grid, six index points added.
+     - Row ``between_points``.
+   * - B-3
+     - sprat_ha_1 B to S fall, tt, 1885 ps, 2.25 fF: the table gave 134.9 ps,
+       the states 84.8 and 243.1 ps.
+     - high
+     - Tables without ``when`` hold the largest transition; sprat_fa_hyb_1 A
+       to CO adds six index points.
      - Row ``between_points``.
 
 6. Figure checks

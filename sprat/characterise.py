@@ -143,7 +143,7 @@ def kit_grid(corner):
 def merged(kit, added):
     values = sorted(set(kit) | set(added))
     if any(later - earlier < 1e-6 * later for earlier, later in zip(values, values[1:])):
-        raise CharacteriseError(f"an added index point lies on a kit point: {', '.join(f'{v:g}' for v in values)}")
+        raise CharacteriseError(f"an added index point lies on another point: {', '.join(f'{v:g}' for v in values)}")
     return tuple(values)
 
 
@@ -151,6 +151,27 @@ def library_grid(corner):
     """The kit's index grid with the project's added points."""
     kit = kit_grid(corner)
     return Grid(merged(kit.slews, ADDED_SLEWS), merged(kit.loads, ADDED_LOADS))
+
+
+def arc_grids(record, arcs, grid):
+    """{(pin, output): grid} of every arc: the library grid with the points that the record adds.
+
+    Added points lie inside the library grid's range, so that every table of
+    an output ends at the same slew and load.
+    """
+    grids = {(arc.pin, arc.output): grid for arc in arcs}
+    for entry in record.index:
+        where = f"cells/{record.name}/cell.toml: index of {entry.pin} to {entry.output}"
+        if (entry.pin, entry.output) not in grids:
+            raise CharacteriseError(f"{where}: {entry.output} does not follow {entry.pin}")
+        for name, added, index, unit in (("slew", entry.slews, grid.slews, 1e-12),
+                                         ("load", entry.loads, grid.loads, 1e-15)):
+            outside = [value for value in added if not index[0] * (1 + 1e-6) < value < index[-1] * (1 - 1e-6)]
+            if outside:
+                raise CharacteriseError(f"{where}: {name} {outside[0] / unit:g} lies outside the library grid, "
+                                        f"{index[0] / unit:g} to {index[-1] / unit:g}")
+        grids[(entry.pin, entry.output)] = Grid(merged(grid.slews, entry.slews), merged(grid.loads, entry.loads))
+    return grids
 
 
 # ------------------------------------------------------------------------------
@@ -469,11 +490,13 @@ class Runner:
         self.runs.append({"run": name, "transients": deck.count("\ntran "), "seconds": round(seconds, 3)})
         return output
 
-    def sweep(self, arc, state, input_rise, points, window, step):
+    def sweep(self, arc, state, input_rise, points, window, step, grid=None):
+        """Figures of the points [(i, j)] of grid, by default the runner's."""
         edge = "rise" if input_rise else "fall"
         name = f"{arc.pin}_{edge}_{arc.output}_{state.label()}_{len(points)}"
         label = f"{self.record.name} {self.corner.name} {name}"
-        deck = sweep_deck(self.record, self.corner, arc, state, input_rise, points, self.grid, window, step)
+        deck = sweep_deck(self.record, self.corner, arc, state, input_rise, points, grid or self.grid,
+                          window, step)
         output = self.simulate(deck, name, label)
         tags = [f"{i},{j}" for i, j in points]
         found = parse_points(output, tags, len(FIELDS), label)
@@ -547,15 +570,25 @@ def conditional_states(probe, grid):
     return chosen
 
 
-def arc_result(arc, probe, sweeps, grid):
-    """Default tables from the slowest of every side state at each point, and each `when` state's own."""
+def arc_result(arc, probe, sweeps, grid, tables=None):
+    """Default tables over every side state at each point, and each `when` state's own.
+
+    grid is the one that the probe ran on, tables the arc's own (by default
+    the same). At each point a default table holds the delay, energy and
+    figures of the slowest state and the largest transition of any state.
+    That largest does not jump where the slowest state changes, as the
+    slowest state's own transition can.
+    """
+    tables = tables or grid
     states = {state.label(): state for state in arc.states}
     default = {}
     for output_rise in (True, False):
         table = {}
-        for point in grid.every:
+        for point in tables.every:
             label = max(sorted(states), key=lambda name: sweeps[(name, output_rise)][point]["delay"])
-            table[point] = dict(sweeps[(label, output_rise)][point], state=label)
+            widest = max(sorted(states), key=lambda name: sweeps[(name, output_rise)][point]["slew"])
+            table[point] = dict(sweeps[(label, output_rise)][point], state=label,
+                                slew=sweeps[(widest, output_rise)][point]["slew"], slew_state=widest)
         default["rise" if output_rise else "fall"] = table
 
     whens = []
@@ -566,6 +599,7 @@ def arc_result(arc, probe, sweeps, grid):
                       "sense": "positive_unate" if state.positive else "negative_unate", **edges})
 
     return {"pin": arc.pin, "output": arc.output, "sense": arc.sense,
+            "slews": list(tables.slews), "loads": list(tables.loads),
             "probe": {("rise" if rise else "fall"): probe[rise] for rise in (True, False)},
             "default": default, "when": whens}
 
@@ -592,6 +626,7 @@ def characterise(cells, corner, grid, netlists, build=BUILD, ngspice="ngspice", 
     runners = {record.name: Runner(record, corner, grid, netlists[record.name], build, ngspice)
                for record in cells}
     cell_arcs = {record.name: arcs(record) for record in cells}
+    grids = {record.name: arc_grids(record, cell_arcs[record.name], grid) for record in cells}
 
     def run(function, items):
         items = list(items)
@@ -615,16 +650,17 @@ def characterise(cells, corner, grid, netlists, build=BUILD, ngspice="ngspice", 
     for name, arc, label, output_rise, result in run(probe_one, jobs):
         probes.setdefault((name, arc), {True: {}, False: {}})[output_rise][label] = result
 
-    # full grids of every state, windows sized from the probe
+    # full grids of every state on its arc's grid, windows sized from the probe
     def sweep_one(job):
         name, (arc, state, output_rise) = job
         label = state.label()
         seen = probes[(name, arc)][output_rise][label]
+        own = grids[name][(arc.pin, arc.output)]
         settle = along_load([(grid.loads[j], seen[(i, j)]["settle"]) for i, j in grid.probe])
         slew = along_load([(grid.loads[j], seen[(i, j)]["slew"]) for i, j in grid.probe])
-        window = lambda i, j: grid_window(grid.slews[i], settle(grid.loads[j]))
-        step = lambda i, j: grid_step(slew(grid.loads[j]))
-        result = runners[name].sweep(arc, state, state.input_edge(output_rise), grid.every, window, step)
+        window = lambda i, j: grid_window(own.slews[i], settle(own.loads[j]))
+        step = lambda i, j: grid_step(slew(own.loads[j]))
+        result = runners[name].sweep(arc, state, state.input_edge(output_rise), own.every, window, step, own)
         return name, arc, label, output_rise, result
 
     sweeps = {}
@@ -640,7 +676,8 @@ def characterise(cells, corner, grid, netlists, build=BUILD, ngspice="ngspice", 
         results[record.name] = {
             "cell": record.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
             "slews": list(grid.slews), "loads": list(grid.loads),
-            "arcs": [arc_result(arc, probes[(record.name, arc)], sweeps[(record.name, arc)], grid)
+            "arcs": [arc_result(arc, probes[(record.name, arc)], sweeps[(record.name, arc)], grid,
+                                grids[record.name][(arc.pin, arc.output)])
                      for arc in cell_arcs[record.name]],
             "pins": {pin: states for (name, pin), states in pins if name == record.name},
             "leakage": [{"vector": vector, "power": power} for vector, power in leakage[record.name]],

@@ -138,8 +138,8 @@ def section(record, typical, slow, entry, number, results=None, commit="unknown"
         rows.append([f"{pin} to {output}", edge, f"{delay:.1f}", f"{transition:.1f}",
                      f"{slow_delay:.1f}", f"{slow_transition:.1f}"])
     parts += ["", f"The delay and output transition of every arc are listed below at {entry.text()}. "
-                  "Each figure is read from the arc's table for its slowest side state, the one without a "
-                  "when condition.", "",
+                  "Each figure is read from the arc's table without a when condition, which holds the "
+                  "delay of its slowest side state and the largest transition of any.", "",
               table(["Arc", "Output edge", "tt delay (ps)", "tt transition (ps)", "ss delay (ps)",
                      "ss transition (ps)"], rows)]
 

@@ -67,20 +67,41 @@ def template_name(pattern, slews, loads):
     return pattern.format(rows=len(slews), columns=len(loads))
 
 
-def templates(header, slews, loads):
-    """Delay and power templates on the characterisation grid."""
-    first = ", ".join(number(value * 1e9) for value in slews)
-    second = ", ".join(number(value * 1e12) for value in loads)
-    lines = []
-    for kind, pattern, variable in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
-                                    ("power_lut_template", POWER_TEMPLATE, "input_transition_time")):
-        name = template_name(pattern, slews, loads)
-        if re.search(rf"\(\s*{name}\s*\)", header):
-            raise LibertyError(f"the kit's header already has a template {name}")
-        lines += [f"  {kind} ({name}) {{", f"    variable_1 : {variable};",
-                  "    variable_2 : total_output_net_capacitance;",
-                  f'    index_1 ("{first}");', f'    index_2 ("{second}");', "  }"]
+def templates(header, grids):
+    """Delay and power templates of each size among the grids [(slews, loads)], the index of the first of a size.
+
+    A table whose grid differs from its template's in values carries its own index.
+    """
+    lines, named = [], set()
+    for slews, loads in grids:
+        first = ", ".join(number(value * 1e9) for value in slews)
+        second = ", ".join(number(value * 1e12) for value in loads)
+        for kind, pattern, variable in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
+                                        ("power_lut_template", POWER_TEMPLATE, "input_transition_time")):
+            name = template_name(pattern, slews, loads)
+            if name in named:
+                continue
+            if re.search(rf"\(\s*{name}\s*\)", header):
+                raise LibertyError(f"the kit's header already has a template {name}")
+            named.add(name)
+            lines += [f"  {kind} ({name}) {{", f"    variable_1 : {variable};",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f'    index_1 ("{first}");', f'    index_2 ("{second}");', "  }"]
     return lines
+
+
+def arc_grid(record, arc, slews, loads):
+    """Index of an arc's tables; it must end at the library grid's last slew and load."""
+    try:
+        own = (tuple(arc["slews"]), tuple(arc["loads"]))
+    except KeyError:
+        raise LibertyError(f"{record.name}: the results of {arc['pin']} to {arc['output']} have no index; "
+                           f"characterise again") from None
+    for name, values, library in (("slew", own[0], slews), ("load", own[1], loads)):
+        if (values[0], values[-1]) != (library[0], library[-1]):
+            raise LibertyError(f"{record.name}: the {name} index of {arc['pin']} to {arc['output']} runs from "
+                               f"{values[0]:g} to {values[-1]:g}, the library's from {library[0]:g} to {library[-1]:g}")
+    return own
 
 
 # ------------------------------------------------------------------------------
@@ -159,16 +180,17 @@ def pin_lines(record, results, port):
 
 
 def output_timing(record, results, output):
-    slews, loads, vdd = results["slews"], results["loads"], results["vdd"]
+    vdd = results["vdd"]
     found = [arc for arc in results["arcs"] if arc["output"] == output]
     expected = [arc.pin for arc in characterise.arcs(record) if arc.output == output]
     if sorted(arc["pin"] for arc in found) != sorted(expected):
         raise LibertyError(f"{record.name}: the results hold arcs from {', '.join(arc['pin'] for arc in found)} "
                            f"to {output}, the function has {', '.join(expected)}")
 
-    template = template_name(DELAY_TEMPLATE, slews, loads)
     lines = []
     for arc in sorted(found, key=lambda arc: expected.index(arc["pin"])):
+        slews, loads = arc_grid(record, arc, results["slews"], results["loads"])
+        template = template_name(DELAY_TEMPLATE, slews, loads)
         rise, fall = arc["default"]["rise"], arc["default"]["fall"]
         lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
                   f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
@@ -182,6 +204,7 @@ def output_timing(record, results, output):
             lines += timing_tables(template, slews, loads, conditional["rise"], conditional["fall"])
             lines += ["      }"]
     for arc in sorted(found, key=lambda arc: expected.index(arc["pin"])):
+        slews, loads = arc_grid(record, arc, results["slews"], results["loads"])
         lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
         lines += power_tables(slews, loads, vdd, arc["default"]["rise"], arc["default"]["fall"])
         lines += ["      }"]
@@ -230,12 +253,13 @@ def render(corner, cells, results):
     if len(grids) != 1:
         raise LibertyError(f"the results of the cells at {corner.name} have {len(grids)} different index grids")
     (grid,) = grids
+    own = [arc_grid(record, arc, *grid) for record in cells for arc in results[record.name]["arcs"]]
     lines = [f"/* generated by {GENERATOR} from ngspice runs of python -m sprat.characterise on the",
              f"   netlists of signoff extract; header from the kit's {source} */",
              f"library ({corner.library}) {{"]
     lines += [line for line in header.splitlines()]
     lines += [f"  voltage_map (VDD, {corner.vdd:.2f});", "  voltage_map (VSS, 0);"]
-    lines += templates(header, *grid)
+    lines += templates(header, [grid] + own)
     for record in cells:
         lines += cell_group(record, results[record.name])
     lines += ["}", ""]

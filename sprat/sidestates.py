@@ -240,19 +240,17 @@ def miss(table, simulated):
 
 
 def judge(table_delay, table_transition, states):
-    """Misses of one point's delay and transition against its slowest side state.
+    """Misses of one point's delay and transition against its side states.
 
-    states maps a label to its simulated {"delay", "transition"}. The delay is
-    judged against the slowest state. States whose delay lies within the bound
-    of the slowest are all slowest within the specification's accuracy, so the
-    transition may be that of any of them, and the nearest is taken.
+    states maps a label to its simulated {"delay", "transition"}. As the
+    characteriser writes the tables, the delay is judged against the slowest
+    state and the transition against the largest transition of any state.
     """
     if not states:
         raise SideStateError("no side state to judge against")
     slowest = max(sorted(states), key=lambda label: states[label]["delay"])
     worst = states[slowest]["delay"]
-    near = [label for label in sorted(states) if miss(states[label]["delay"], worst) <= 1]
-    transition_state = min(near, key=lambda label: miss(table_transition, states[label]["transition"]))
+    transition_state = max(sorted(states), key=lambda label: states[label]["transition"])
     return {"slowest": slowest, "delay": worst, "delay_miss": miss(table_delay, worst),
             "transition_state": transition_state,
             "transition": states[transition_state]["transition"],

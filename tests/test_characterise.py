@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------------------
 # test_characterise.py: characteriser arcs, states, runs and figures
 # ------------------------------------------------------------------------------
+import dataclasses
 import shutil
 from pathlib import Path
 
 import pytest
 
+from ngspice_stub import fake_ngspice
 from sprat import characterise, corners, kit, records
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -115,6 +117,24 @@ def test_default_table_takes_the_pointwise_worst(first, second):
         assert result["default"]["rise"][point]["delay"] == pytest.approx(max(first, second) * (1 + sum(point)) * 1e-12)
 
 
+@pytest.mark.parametrize("slow, wide", [("D00_D11", "D01_D10"), ("D01_D10", "D00_D11")])
+def test_default_transition_is_the_largest_of_any_state(slow, wide):
+    # the slower state ends in the shorter transition
+    record = records.load("sprat_mux2_tg_1", CELLS)
+    arc = next(arc for arc in characterise.arcs(record) if arc.pin == "S")
+    probe = probe_of({slow: [45e-12, 299e-12, 1236e-12], wide: [25e-12, 296e-12, 1468e-12]})
+    sweeps = {}
+    for rise in (True, False):
+        sweeps[(slow, rise)] = {point: {"delay": 100e-12, "slew": 40e-12, "supply_energy": 1.0} for point in GRID.every}
+        sweeps[(wide, rise)] = {point: {"delay": 90e-12, "slew": 70e-12, "supply_energy": 2.0} for point in GRID.every}
+    result = characterise.arc_result(arc, probe, sweeps, GRID)
+    for edge in ("rise", "fall"):
+        for point in GRID.every:
+            entry = result["default"][edge][point]
+            assert (entry["state"], entry["delay"], entry["supply_energy"]) == (slow, 100e-12, 1.0)
+            assert (entry["slew_state"], entry["slew"]) == (wide, 70e-12)
+
+
 @pytest.mark.parametrize("label, other", [("A0", "A1"), ("A1", "A0")])
 def test_state_slowest_only_off_the_probe_diagonal_sets_its_point(label, other):
     # the XNOR's B to Y case: one state is slowest only at the last slew and middle load
@@ -217,9 +237,69 @@ def test_library_grid_adds_points_to_the_kit(monkeypatch):
     assert grid.loads == pytest.approx(sorted(GRID.loads + (5e-15, 12e-15)))
 
 
+def test_arc_grid_adds_the_record_points_to_its_arc_only():
+    record = records.load("sprat_fa_hyb_1", CELLS)
+    found = characterise.arcs(record)
+    entry = records.Index("A", "CO", (1885e-12,), (2.25e-15, 299e-15))
+    record = dataclasses.replace(record, index=(entry,))
+    grids = characterise.arc_grids(record, found, GRID)
+    own = grids[("A", "CO")]
+    assert own.slews == tuple(sorted(GRID.slews + (1885e-12,)))
+    assert own.loads == tuple(sorted(GRID.loads + (2.25e-15, 299e-15)))
+    assert all(grid is GRID for key, grid in grids.items() if key != ("A", "CO"))
+
+
+ECHO_EVERY_POINT = """
+import re
+for line in open(sys.argv[2]).read().splitlines():
+    match = re.match(r'echo "point (\\S+) (.*)"', line.strip())
+    if match:
+        print("point", match.group(1), " ".join(f"{k}e-10" for k, _ in enumerate(match.group(2).split(), 1)))
+"""
+
+
+def test_arc_with_added_points_is_swept_and_written_on_its_own_grid(tmp_path):
+    record = records.load("sprat_mux2_tg_1", CELLS)
+    record = dataclasses.replace(record, index=(records.Index("S", "Y", (1e-10,), (2e-15,)),))
+    ngspice = fake_ngspice(tmp_path, ECHO_EVERY_POINT)
+    found = characterise.characterise([record], corners.get("tt"), GRID, {record.name: "* no cell\n"},
+                                      tmp_path / "build", ngspice)[record.name]
+    own = characterise.arc_grids(record, characterise.arcs(record), GRID)[("S", "Y")]
+    for arc in found["arcs"]:
+        grid = own if arc["pin"] == "S" else GRID
+        assert (arc["slews"], arc["loads"]) == (list(grid.slews), list(grid.loads))
+        for table in [arc["default"]["rise"], arc["default"]["fall"]] + [when["fall"] for when in arc["when"]]:
+            assert sorted(table) == grid.every
+    assert (found["slews"], found["loads"]) == (list(GRID.slews), list(GRID.loads))
+    sweeps = {run["run"]: run["transients"] for run in found["runs"] if not run["run"].endswith("_3")}
+    assert sweeps["S_rise_Y_D00_D11_64"] == 64 and sweeps["D0_rise_Y_D10_S0_49"] == 49
+
+
+@pytest.mark.parametrize("slews, loads, message", [
+    ((2.5074e-9,), (2.25e-15,), "slew 2507.4 lies outside"),
+    ((18.6e-12,), (2.25e-15,), "slew 18.6 lies outside"),
+    ((1885e-12,), (300e-15,), "load 300 lies outside"),
+    ((1885e-12,), (0.9e-15,), "load 0.9 lies outside"),
+])
+def test_arc_point_on_or_past_the_library_ends_fails(slews, loads, message):
+    record = records.load("sprat_fa_hyb_1", CELLS)
+    record = dataclasses.replace(record, index=(records.Index("A", "CO", slews, loads),))
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.arc_grids(record, characterise.arcs(record), GRID)
+
+
+def test_index_of_an_arc_the_function_lacks_fails():
+    # the arcs handed over lack D0 to Y, as those of a function without D0 would
+    record = records.load("sprat_mux2_tg_1", CELLS)
+    record = dataclasses.replace(record, index=(records.Index("D0", "Y", (1e-10,), (2e-15,)),))
+    arcs = [arc for arc in characterise.arcs(record) if arc.pin != "D0"]
+    with pytest.raises(characterise.CharacteriseError, match="Y does not follow D0"):
+        characterise.arc_grids(record, arcs, GRID)
+
+
 def test_added_point_on_a_kit_point_fails(monkeypatch):
     monkeypatch.setattr(characterise, "ADDED_LOADS", (23.4e-15 * (1 + 0.9e-6),))
-    with pytest.raises(characterise.CharacteriseError, match="lies on a kit point"):
+    with pytest.raises(characterise.CharacteriseError, match="lies on another point"):
         characterise.library_grid(corners.get("tt"))
     monkeypatch.setattr(characterise, "ADDED_LOADS", (23.4e-15 * (1 + 1.1e-6),))
     assert len(characterise.library_grid(corners.get("tt")).loads) == 8

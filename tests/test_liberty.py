@@ -34,21 +34,26 @@ def figures(delay, vdd, load, charged):
             "window": 1e-9, "leak_start": 0.0, "leak_end": 0.0, "settle": 1e-10}
 
 
-def synthetic(record, corner):
-    """Results with delay = 10 ps + 1 ns/pF x load + slew / 2 under every side state."""
-    def table(points, rise):
-        return {(i, j): figures(10e-12 + 1e3 * GRID.loads[j] + GRID.slews[i] / 2, corner.vdd, GRID.loads[j], rise)
-                for i, j in points}
+def synthetic(record, corner, own=None):
+    """Results with delay = 10 ps + 1 ns/pF x load + slew / 2 under every side state.
+
+    own maps an input pin to the grid of its arcs, by default GRID.
+    """
+    def table(grid, rise):
+        return {(i, j): figures(10e-12 + 1e3 * grid.loads[j] + grid.slews[i] / 2, corner.vdd, grid.loads[j], rise)
+                for i, j in grid.every}
 
     arcs = []
     for arc in characterise.arcs(record):
         conditional = arc.states[0]
+        grid = (own or {}).get(arc.pin, GRID)
         arcs.append({"pin": arc.pin, "output": arc.output, "sense": arc.sense, "probe": {},
-                     "default": {"rise": table(GRID.every, True), "fall": table(GRID.every, False)},
+                     "slews": list(grid.slews), "loads": list(grid.loads),
+                     "default": {"rise": table(grid, True), "fall": table(grid, False)},
                      "when": [{"state": conditional.label(), "when": conditional.when(),
                                "sdf_cond": conditional.sdf_cond(),
                                "sense": "positive_unate" if conditional.positive else "negative_unate",
-                               "rise": table(GRID.every, True), "fall": table(GRID.every, False)}]})
+                               "rise": table(grid, True), "fall": table(grid, False)}]})
     states = 2 ** (len(record.inputs) - 1)
     return {"cell": record.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
             "slews": list(GRID.slews), "loads": list(GRID.loads), "arcs": arcs,
@@ -98,6 +103,47 @@ def test_conditional_group_on_the_full_grid(xnor):
     (conditional,) = [timing for timing in library.cell(record.name).timings("Y", "A") if timing.when]
     assert len(conditional.table("cell_rise").index_1) == 7
     assert len(conditional.table("fall_transition").index_2) == 7
+
+
+OWN = characterise.Grid(tuple(sorted(GRID.slews + (1.885e-9,))), tuple(sorted(GRID.loads + (2.25e-15, 0.2e-12))))
+
+
+def test_arc_on_its_own_grid_carries_its_index(xnor):
+    record, corner, _ = xnor
+    results = {record.name: synthetic(record, corner, {"A": OWN})}
+    text = liberty.render(corner, [record], results)
+    for template in ("lu_table_template (sprat_delay_7x7)", "lu_table_template (sprat_delay_8x9)",
+                     "power_lut_template (sprat_power_7x7)", "power_lut_template (sprat_power_8x9)"):
+        assert text.count(template) == 1
+    timings = libread.parse(text, "test.lib").cell(record.name).timings("Y", "A")
+    assert len(timings) == 2
+    for timing in timings:
+        table = timing.table("cell_fall")
+        assert table.index_1 == pytest.approx(tuple(value * 1e9 for value in OWN.slews))
+        assert table.index_2 == pytest.approx(tuple(value * 1e12 for value in OWN.loads))
+        # at an added point the table holds the point's own figure
+        assert timing.delay("fall", 1.885, 0.00225) == pytest.approx(0.010 + 0.00225 + 0.9425, abs=1e-6)
+    (other,) = [timing for timing in libread.parse(text, "test.lib").cell(record.name).timings("Y", "B")
+                if not timing.when]
+    assert len(other.table("cell_rise").index_1) == 7
+
+
+@pytest.mark.parametrize("slews, loads, message", [
+    (GRID.slews[1:], GRID.loads, "slew index of A to Y runs from"),
+    (GRID.slews, GRID.loads + (0.4e-12,), "load index of A to Y runs from"),
+])
+def test_arc_grid_past_the_library_ends_fails(xnor, slews, loads, message):
+    record, corner, _ = xnor
+    results = {record.name: synthetic(record, corner, {"A": characterise.Grid(slews, loads)})}
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.render(corner, [record], results)
+
+
+def test_arc_without_its_index_fails(xnor):
+    record, corner, results = xnor
+    del results[record.name]["arcs"][0]["slews"]
+    with pytest.raises(liberty.LibertyError, match="have no index; characterise again"):
+        liberty.render(corner, [record], results)
 
 
 def test_cells_on_different_grids_fail(xnor):
@@ -179,7 +225,7 @@ def test_kit_without_that_corner_fails():
 
 def test_templates_on_the_grid():
     slews, loads = (0.0186e-9, 0.3294e-9, 2.5074e-9), (1e-15, 5e-15, 300e-15)
-    lines = liberty.templates("", slews, loads)
+    lines = liberty.templates("", [(slews, loads)])
     assert lines[0] == "  lu_table_template (sprat_delay_3x3) {"
     assert lines[6] == "  power_lut_template (sprat_power_3x3) {"
     assert lines[4] == lines[10] == '    index_2 ("0.001, 0.005, 0.3");'
@@ -188,7 +234,16 @@ def test_templates_on_the_grid():
 
 def test_template_named_as_one_of_the_kit_fails():
     with pytest.raises(liberty.LibertyError, match="already has a template sprat_delay_3x3"):
-        liberty.templates("  lu_table_template (sprat_delay_3x3) {\n  }\n", (1, 2, 3), (1, 2, 3))
+        liberty.templates("  lu_table_template (sprat_delay_3x3) {\n  }\n", [((1, 2, 3), (1, 2, 3))])
+
+
+def test_one_template_of_each_size_with_the_first_grid_index():
+    first, second = ((1e-9, 2e-9), (1e-15, 2e-15)), ((1e-9, 3e-9), (1e-15, 2e-15))
+    lines = liberty.templates("", [first, second, ((1e-9, 2e-9, 3e-9), (1e-15, 2e-15))])
+    assert [line for line in lines if "template" in line] == [
+        "  lu_table_template (sprat_delay_2x2) {", "  power_lut_template (sprat_power_2x2) {",
+        "  lu_table_template (sprat_delay_3x2) {", "  power_lut_template (sprat_power_3x2) {"]
+    assert lines[3] == '    index_1 ("1, 2");'
 
 
 # ------------------------------------------------------------------------------

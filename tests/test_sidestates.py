@@ -85,25 +85,25 @@ def test_slowest_state_in_both_orders(slow, fast):
     found = sidestates.judge(626.8e-12, 459.6e-12, states(**{slow: (709.3, 656.6), fast: (626.7, 459.6)}))
     assert found["slowest"] == slow
     assert found["delay_miss"] == pytest.approx((709.3 - 626.8) / (0.05 * 709.3))
-    # the faster state's transition lies 12 % below the slowest's delay, so it does not count
+    # the table holds the faster state's transition, below the largest
     assert found["transition_state"] == slow
     assert found["transition_miss"] > 1
 
 
 @pytest.mark.parametrize("first, second", [("A0", "A1"), ("A1", "A0")])
-def test_transition_of_any_state_within_the_bound_of_the_slowest(first, second):
-    # 4.9 % apart in delay, so either state's transition stands
-    found = sidestates.judge(100e-12, 50e-12, states(**{first: (100, 80), second: (95.1, 50)}))
+def test_transition_is_the_largest_of_any_state_in_both_orders(first, second):
+    # the faster state, 40 % faster, ends in the longer transition
+    found = sidestates.judge(100e-12, 80e-12, states(**{first: (100, 50), second: (60, 80)}))
     assert found["slowest"] == first
     assert found["delay_miss"] == 0
     assert found["transition_state"] == second
     assert found["transition_miss"] == 0
 
 
-def test_transition_of_a_state_just_past_the_bound_does_not_stand():
-    found = sidestates.judge(100e-12, 50e-12, states(A0=(100, 80), A1=(94.9, 50)))
-    assert found["transition_state"] == "A0"
-    assert found["transition_miss"] > 1
+@pytest.mark.parametrize("table, inside", [(76.1, True), (75.9, False), (83.9, True), (84.1, False)])
+def test_transition_just_inside_and_past_the_bound_of_the_largest(table, inside):
+    found = sidestates.judge(100e-12, table * 1e-12, states(A0=(100, 50), A1=(60, 80)))
+    assert (found["transition_miss"] <= 1) is inside
 
 
 def test_no_state_fails():
@@ -249,7 +249,8 @@ def test_output_off_its_rail_fails():
 def test_slowest_state_against_the_characteriser():
     """The XNOR's B to Y fall at the first and the last slew into 64.8 fF,
     simulated by this bench and by the characteriser, agree on the slowest
-    state, its delay and its transition."""
+    state and its delay, and on the state with the largest transition and
+    that transition."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH, so the bench cannot run")
     corner = corners.get("tt")
@@ -278,5 +279,5 @@ def test_slowest_state_against_the_characteriser():
         found = sidestates.judge(0, 0, {label: result[(i, j)] for label, result in simulated.items()})
         assert found["slowest"] == expected["state"]
         assert found["delay"] == pytest.approx(expected["delay"], rel=0.01, abs=0.5e-12)
-        assert simulated[found["slowest"]][(i, j)]["transition"] == pytest.approx(expected["slew"], rel=0.01,
-                                                                                   abs=0.5e-12)
+        assert found["transition_state"] == expected["slew_state"]
+        assert found["transition"] == pytest.approx(expected["slew"], rel=0.01, abs=0.5e-12)

@@ -194,6 +194,46 @@ def test_bad_record_fails(tmp_path, old, new, message):
         records.load("tcell", tmp_path)
 
 
+INDEX = """
+[[index]]
+pin      = "A"
+output   = "Y"
+slews_ps = [100, 200]
+loads_ff = [2.5]
+"""
+
+
+def test_index_of_an_arc_is_read_in_seconds_and_farads(tmp_path):
+    write_record(tmp_path, RECORD + INDEX)
+    (entry,) = records.load("tcell", tmp_path).index
+    assert (entry.pin, entry.output) == ("A", "Y")
+    assert entry.slews == pytest.approx((100e-12, 200e-12)) and entry.loads == pytest.approx((2.5e-15,))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('pin      = "A"', 'pin      = "Y"', "not an input to an output"),
+    ('output   = "Y"', 'output   = "B"', "not an input to an output"),
+    ("slews_ps = [100, 200]", "slews_ps = [200, 100]", "does not rise"),
+    ("slews_ps = [100, 200]", "slews_ps = [100, 100]", "does not rise"),
+    ("loads_ff = [2.5]", "loads_ff = [0]", "positive numbers"),
+    ("loads_ff = [2.5]", "loads_ff = []", "positive numbers"),
+    ("loads_ff = [2.5]", 'loads_ff = ["2.5"]', "positive numbers"),
+    ("loads_ff = [2.5]", "", "no loads_ff"),
+    ("loads_ff = [2.5]", "loads_ff = [2.5]\nsteps = 3", "unknown key steps"),
+    ("[[index]]", "[index]", "array of tables"),
+])
+def test_bad_index_fails(tmp_path, old, new, message):
+    write_record(tmp_path, RECORD + INDEX.replace(old, new))
+    with pytest.raises(records.RecordError, match=message):
+        records.load("tcell", tmp_path)
+
+
+def test_second_index_of_one_arc_fails(tmp_path):
+    write_record(tmp_path, RECORD + INDEX + INDEX)
+    with pytest.raises(records.RecordError, match="more than one"):
+        records.load("tcell", tmp_path)
+
+
 def test_every_recipe_has_a_record():
     from sprat.build import CELLS
     assert set(CELLS) <= set(records.names())

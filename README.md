@@ -88,7 +88,11 @@ header and thresholds come from the kit's own Liberty file of the same corner.
 The index holds the kit's seven slews and seven loads and six points added at
 middles of its steps, 38.1, 57.6 and 485.1 ps and 3.5, 7 and 12.2 fF, because
 a pass-through output's delay bends below 10 fF and its transition below
-60 ps of input slew. Every ngspice run has one thread and a run folder of its
+60 ps of input slew. A cell's record can add points to the tables of one arc
+(`[[index]]` in `cell.toml`), inside the first and last index values.
+sprat_fa_hyb_1 adds 951.9, 1574.1 and 1885.2 ps and 2.25, 86.4 and 144 fF to
+A to CO, whose pass-through transition bends there, so those tables carry their
+own 13 x 13 index and the Liberty a template of that size. Every ngspice run has one thread and a run folder of its
 own, sweeps its points inside one `.control` block and prints one tagged line
 a point. A point that prints no line, or a line with a value missing, fails
 the run.
@@ -99,9 +103,9 @@ The method is summarised in the table below.
 |------|--------|
 | arcs | every input to every output that its function lets it change, with each side state that sensitises it |
 | probe | every side state at both output edges, at three points on the grid's diagonal (first slew and load, middle slew and load, last slew and load), to size the stop time and time step of its sweep and to pick the `when` state |
-| index | 10 x 10, the kit's 7 x 7 with the six added points |
-| sweep | every side state at both output edges on the full grid |
-| table without `when` | at each point the delay of the slowest side state and that state's transition |
+| index | 10 x 10, the kit's 7 x 7 with the six added points; an arc's record may add more to its own tables |
+| sweep | every side state at both output edges on its arc's full grid |
+| table without `when` | at each point the delay of the slowest side state and the largest transition of any side state, which does not jump where the slowest state changes |
 | table under `when` | the fastest side state's own sweep on the full grid, where that state is faster than the slowest by more than 5 % and 2 ps at some probe point (review case R-2) |
 | timing sense | `non_unate` where the side states give both senses |
 | input | straight ramp, 0 to 100 % in the slew over 0.6 |
@@ -116,9 +120,8 @@ The method is summarised in the table below.
 The bench `side_states` (`python -m sprat.sidestates`), which `signoff run`
 runs at tt and ss, checks the tables without `when` against every side state.
 It simulates each state on the extracted netlist at the first, middle and last
-index of both axes, and the row `side_states` holds each delay within 5 % or
-2 ps of the slowest state. Each transition must lie within the same bound of
-a state whose delay is within the bound of the slowest.
+index of both axes, and the row `side_states` holds each delay and transition
+within 5 % or 2 ps of what the method table above defines.
 
 The bench `between_points` (`python -m sprat.between`), which `signoff run`
 also runs at tt and ss, checks every table, conditional ones included,

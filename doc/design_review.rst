@@ -32,9 +32,10 @@ The findings below were raised against the plan before any design work.
        load, tt and ss in CI, budgets as transient counts.
      - ``.ci/run`` prints the wall time of each stage, and ``make`` prints
        the characterisation's own. ``python -m sprat.characterise`` writes
-       one 7 x 7 table an arc and output edge, 3 x 3 ``when`` tables only
-       where the fastest side state differs, and the transient count and
-       seconds of every run into its results (README, section 4).
+       one table an arc and output edge on the 10 x 10 grid or the arc's own,
+       ``when`` tables only where the fastest side state differs, and the
+       transient count and seconds of every run into its results (README,
+       section 4).
    * - DR-2
      - The full-swing bench cannot catch the mux PMOS-loss fault, because Y
        drives no gate inside the cell and inner nets cannot be probed under a

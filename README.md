@@ -87,15 +87,15 @@ with the kit's PSP models at each corner of the locked limits file. The
 header and thresholds come from the kit's own Liberty file of the same corner.
 The index holds the kit's seven slews and seven loads and six points added at
 middles of its steps, 38.1, 57.6 and 485.1 ps and 3.5, 7 and 12.2 fF, because
-a pass-through output's delay bends below 10 fF and its transition below
-60 ps of input slew. A cell's record can add points to the tables of one arc
+a pass-through output's delay bends below 10 fF and its transition below 60 ps
+of input slew. A cell's record can add points to the tables of one arc
 (`[[index]]` in `cell.toml`), inside the first and last index values.
-sprat_fa_hyb_1 adds 951.9, 1574.1 and 1885.2 ps and 2.25, 86.4 and 144 fF to
-A to CO, whose pass-through transition bends there, so those tables carry their
-own 13 x 13 index and the Liberty a template of that size. Every ngspice run has one thread and a run folder of its
-own, sweeps its points inside one `.control` block and prints one tagged line
-a point. A point that prints no line, or a line with a value missing, fails
-the run.
+sprat_fa_hyb_1 adds 951.9, 1574.1 and 1885.2 ps and 2.25, 86.4 and 144 fF to A
+to CO, whose pass-through transition bends there, so those tables carry their
+own 13 x 13 index and the Liberty a template of that size. Every ngspice run
+has one thread and a run folder of its own, sweeps its points inside one
+`.control` block and prints one tagged line a point. A point that prints no
+line, or a line with a value missing, fails the run.
 
 The method is summarised in the table below.
 
@@ -130,10 +130,10 @@ first row, the first column and a diagonal from the first cell to the last,
 and the row `between_points` holds each entry to the same bound. A table
 under `when` is judged against the side states that its condition allows,
 and a table without one against every side state, as in `side_states`.
-With `--every` the bench takes the centre of every grid cell, and there
-every delay held at tt and ss on the Liberty of commit cd9d412. The row is
-not met, because a table without `when` jumps from one state's transition to
-another's where its slowest state changes (`signoff/pending`).
+With `--every` the bench takes the centre of every grid cell. On the Liberty
+of commit 942d84b every delay held there at tt and ss, and transitions missed
+at 34 and 36 of 7,182 points, where a table's transition bends along a line
+that runs diagonally across the grid (`signoff/pending`).
 
 The supply energy of a pass-through output hardly grows with its load,
 because the input pin charges it, so no C VDD^2 is taken off there. The
@@ -143,21 +143,21 @@ at the kit's middle slew (329.4 ps) and four sg13g2_inv_1 inputs of load
 
 The cost of a corner is given below. It is the sum of the seconds of every
 ngspice run, which the characteriser keeps in its results, from `bash .ci/run`
-in a clean clone at commit 53876bb under `taskset -c 0,1`, where the stage
-took 2292 s.
+in a clean clone at commit 5911c57 under `taskset -c 0,1`, where the stage
+took 2348 s.
 
 | Corner | ngspice runs | Transients | Core-minutes |
 |--------|--------------|------------|--------------|
-| tt | 226 | 10,756 | 43.1 |
-| ss | 226 | 10,756 | 33.0 |
+| tt | 226 | 11,032 | 46.3 |
+| ss | 226 | 11,032 | 31.8 |
 
-The full adders take most of it, 3,720 transients each a corner
-(sprat_fa_mirror_1 21.5 and sprat_fa_hyb_1 13.9 core-minutes at tt). In the
-same CI run `signoff run` took 1140 s. From start to end, beside the other
-checks, the bench `side_states` took 238 s at tt and 288 s at ss, and the
-bench `between_points` 692 s at tt and 580 s at ss. The whole run took
-3598 s, so it leaves no margin inside the plan's 60 minutes on 2 cores
-(`signoff/pending`).
+The full adders take most of it: sprat_fa_hyb_1 3,996 transients a corner,
+of which its 13 x 13 tables of A to CO add 276, and sprat_fa_mirror_1 3,720
+(17.7 and 21.3 core-minutes at tt). In the same CI run `signoff run` took
+1138 s. From start to end, beside the other checks, the bench `side_states`
+took 270 s at tt and 345 s at ss, and the bench `between_points` 728 s at tt
+and 545 s at ss. The stages of the run took 3653 s, 53 s more than the plan's
+60 minutes on 2 cores (`signoff/pending`).
 
 ## 5. Tools
 

@@ -187,9 +187,10 @@ def output_timing(record, results, output):
         raise LibertyError(f"{record.name}: the results hold arcs from {', '.join(arc['pin'] for arc in found)} "
                            f"to {output}, the function has {', '.join(expected)}")
 
+    ordered = sorted(found, key=lambda arc: expected.index(arc["pin"]))
+    indices = [arc_grid(record, arc, results["slews"], results["loads"]) for arc in ordered]
     lines = []
-    for arc in sorted(found, key=lambda arc: expected.index(arc["pin"])):
-        slews, loads = arc_grid(record, arc, results["slews"], results["loads"])
+    for arc, (slews, loads) in zip(ordered, indices):
         template = template_name(DELAY_TEMPLATE, slews, loads)
         rise, fall = arc["default"]["rise"], arc["default"]["fall"]
         lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
@@ -203,8 +204,7 @@ def output_timing(record, results, output):
                       f'        when : "{conditional["when"]}";']
             lines += timing_tables(template, slews, loads, conditional["rise"], conditional["fall"])
             lines += ["      }"]
-    for arc in sorted(found, key=lambda arc: expected.index(arc["pin"])):
-        slews, loads = arc_grid(record, arc, results["slews"], results["loads"])
+    for arc, (slews, loads) in zip(ordered, indices):
         lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
         lines += power_tables(slews, loads, vdd, arc["default"]["rise"], arc["default"]["fall"])
         lines += ["      }"]
